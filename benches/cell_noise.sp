@@ -1,0 +1,54 @@
+* cell_noise.sp : z noise current of one loaded cell
+* =============================================================================
+* cell_noise.sp : z noise current of one loaded cell, in pA/rtHz
+* =============================================================================
+* The cell is wired as cell 1 of the filter: its n conveyor biased, xb fed
+* back into n, z on 16 pF, xa into the biased p input of a second cell. The
+* noise voltage at z is divided by the z transimpedance, taken from an AC
+* test current, so the figure is the current entering z from the n conveyor
+* and the xb output.
+
+.param test_ac = 0
+.include supplies.inc
+vvss    vss   0    0
+vout    out   0    0
+xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
++       icdn1 icdp2 icdp3 icdp4 ibuf bias
+xcell   vdd vss vcm iota1 vss icdn1 p_nc xb z xa xb cdta
+xc0     z     vss  sky130_fd_pr__cap_mim_m3_1 W=89.30 L=89.30
+xnext   vdd vss vcm iota2 icdp2 vss xa n2_nc z2 x2a x2b cdta
+xc2     z2    vss  sky130_fd_pr__cap_mim_m3_1 W=126.34 L=126.34
+xrz2    z2    vcm  vss sky130_fd_pr__res_high_po W=2 L=200
+vx2a    x2a   vcm  0
+vx2b    x2b   vcm  0
+itest   0     z    dc 0 ac {test_ac}
+xbload  vdd vss ibuf vcm b_out buffer
+cbload  b_out 0    1p
+rbload  b_out 0    100k
+
+.control
+let freqs = vector(2)
+let freqs[0] = 100e3
+let freqs[1] = 1e6
+let z_pa  = vector(2)
+let step  = 0
+while step lt 2
+  let f_now = freqs[step]
+  alterparam test_ac = 1
+  reset
+  ac lin 1 $&f_now $&f_now
+  let z_ohm = abs(v(z))
+  alterparam test_ac = 0
+  reset
+  noise v(z) vdd lin 1 $&f_now $&f_now
+  setplot noise1
+  let vn = onoise_spectrum
+  setplot const
+  let z_pa[step] = 1e12 * noise1.vn / ac1.z_ohm
+  destroy all
+  let step = step + 1
+end
+let z_100k_pa = z_pa[0]
+let z_1meg_pa = z_pa[1]
+print z_100k_pa z_1meg_pa
+.endc

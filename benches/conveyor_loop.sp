@@ -1,0 +1,100 @@
+* conveyor_loop.sp : conveyor loop gain in place, all four active conveyors
+* =============================================================================
+* conveyor_loop.sp : flipped-voltage-follower loop phase margin in place
+* =============================================================================
+* The filter's cells are placed at this deck's top level, so their pins can
+* be probed. An AC test current i_t is injected into one conveyor input at a
+* time, with every load of that net in place. The z output copies the current
+* of the follower's shunt device, so G = +-i_z/i_t = T/(1 + T) and the loop
+* gain is T = G/(1 - G). For the p conveyors G also holds the pole of the
+* inverting mirror, which makes the figure pessimistic there. Below a few MHz
+* the filter's own loops also return part of i_t to the node, so the phase is
+* taken wrapped at the crossing rather than unwrapped from the sweep start.
+
+.param input_ac = 1
+.param inject1  = 0
+.param inject2  = 0
+.param inject3  = 0
+.param inject4  = 0
+.include supplies.inc
+.include ../spice/jorpass_core.spice
+
+vvss      vss  0    0
+vsource   src  0    dc {vdd/2} ac {input_ac}
+rsource   src  in   1k
+itest_n1  0    n1   dc 0 ac {inject1}
+itest_p2  0    p2   dc 0 ac {inject2}
+itest_p3  0    p3   dc 0 ac {inject3}
+itest_p4  0    p4   dc 0 ac {inject4}
+.probe i(x1,9) i(x2,9) i(x3,9) i(x4,9)
+
+.control
+set dut = ""
+.endc
+.include trim_search.inc
+.include op_check.inc
+
+.control
+let margin = vector(4)
+let cell   = 1
+while cell lt 5
+  alterparam input_ac = 0
+  alterparam inject1 = 0
+  alterparam inject2 = 0
+  alterparam inject3 = 0
+  alterparam inject4 = 0
+  alterparam inject$&cell = 1
+  reset
+  option temp=$&meas_temp
+  ac dec 50 1meg 1g
+
+  * n conveyor of cell 1 inverts, the p conveyors of cells 2 to 4 do not
+  if const.cell = 1
+    let follow = i(x1:z)
+  end
+  if const.cell = 2
+    let follow = -i(x2:z)
+  end
+  if const.cell = 3
+    let follow = -i(x3:z)
+  end
+  if const.cell = 4
+    let follow = -i(x4:z)
+  end
+  let loop   = follow / (1 - follow)
+  let mag    = abs(loop)
+  let phase  = ph(loop) * 180 / pi
+  let points = length(mag)
+  let k      = 0
+  while k lt points - 1 and mag[k] ge 1
+    let k = k + 1
+  end
+  let found = k gt 0 and mag[k] lt 1
+  if found
+    let share  = ln(mag[k - 1]) / (ln(mag[k - 1]) - ln(mag[k]))
+    let phase_cross = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    if phase_cross gt 0
+      let phase_cross = phase_cross - 360
+    end
+    let margin_cell = 180 + phase_cross
+  else
+    let margin_cell = 0
+  end
+  setplot const
+  if ac1.found = 0
+    echo "conveyor loop of cell $&cell: no unity-gain crossing between 1 MHz and 1 GHz"
+    quit 1
+  end
+  let margin[cell - 1] = ac1.margin_cell
+  destroy all
+  let cell = cell + 1
+end
+
+let n1_deg           = margin[0]
+let p2_deg           = margin[1]
+let p3_deg           = margin[2]
+let p4_deg           = margin[3]
+let phase_margin_deg = vecmin(margin)
+print n1_deg p2_deg p3_deg p4_deg
+print phase_margin_deg
+.endc

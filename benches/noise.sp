@@ -1,0 +1,20 @@
+* noise.sp : output noise from 100 kHz to 1 MHz, trimmed
+* =============================================================================
+* noise.sp : output noise 100 kHz to 1 MHz, buffer included, trimmed
+* =============================================================================
+* The integrated contribution of every noise source is written to
+* noise_sources.txt, which noise_groups.py sums by z node and by kind.
+
+.include filter.inc
+vsource src 0 dc {vdd/2} ac 1
+
+.include trim_search.inc
+.include op_check.inc
+
+.control
+noise v(out) vsource dec 50 100k 1meg 1000
+setplot noise2
+let out_uvrms = 1e6 * onoise_total
+print out_uvrms
+print all > noise_sources.txt
+.endc

@@ -1,0 +1,46 @@
+* =============================================================================
+* trim_search.inc : trim code pick at 27 C, then the run temperature
+* =============================================================================
+* Successive approximation on fc aimed at 101 kHz, with a final nearest-code
+* step. Leaves the circuit at the picked code and at the run's temperature,
+* with pick, fc_pick_27 and run_temp in const.
+
+.control
+if $?dut = 0
+  set dut = "xdut."
+end
+op
+setplot const
+let run_temp = op1.v(tmon)
+destroy all
+let meas_temp = 27
+
+let fc_mode     = 1
+let trial_count = 6
+let target      = 101e3
+let pick        = 0
+let fc_code     = vector(16) * 0 - 1
+let job_codes   = vector(16)
+let bit_size    = vector(4)
+let bit_size[0] = 8
+let bit_size[1] = 4
+let bit_size[2] = 2
+let bit_size[3] = 1
+.endc
+
+.include fc_engine.inc
+
+.control
+if pick lt 15
+  if abs(ln(fc_code[pick + 1]/target)) lt abs(ln(fc_code[pick]/target))
+    let pick = pick + 1
+  end
+end
+let fc_pick_27 = fc_code[pick]
+let fc_code_27 = fc_code
+let meas_temp = run_temp
+alterparam code = $&pick
+reset
+option temp=$&meas_temp
+print pick fc_pick_27
+.endc

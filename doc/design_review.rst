@@ -1,0 +1,132 @@
+=====================
+Jorpass design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design by reviewers who had no part in it, by
+reading and calculation. A second reading of the plan and the specification
+added cases A1 and A2, and cases B1 and B2 were found while the first-cut
+benches were written. The table below gives each finding with its failing
+case, its severity, the fix and the test or run that covers it. A run named
+here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Noise at z2 to z4 was left out of the budget, and cells 2 to 4 carry
+       conveyors and x outputs too. The white total reached 140 to 173 uVrms
+       at ff_hot against the 150 uVrms limit.
+     - serious
+     - C0' of 16 pF with every capacitor and gm scaled, unused conveyors
+       unbiased through their own bias pins, D = 2.5, a budget per z node.
+     - ``noise`` prints the output noise and the part entering each z node
+       (``z1_uvrms`` to ``z4_uvrms``, ``core_uvrms`` for the transconductor
+       cores), run at tt. ``cell_noise`` prints the z noise of one loaded
+       cell in pA/rtHz. ff_hot is not run yet.
+   * - R2
+     - The kit's NMOS flicker noise exceeds thermal noise at 100 kHz below
+       L = 20 um, which would take the total over the limit.
+     - serious
+     - Every device whose noise reaches a z node is a PMOS with L of at
+       least 4 um or an NMOS with L of at least 20 um.
+     - ``noise`` prints ``flicker_pct``, run at tt. ff_hot is not run yet.
+   * - R3
+     - A strong-inversion reference gives gm proportional to 1/(u R^2 T), an
+       untrimmed spread of 2.15 that no 4-bit trim spans.
+     - serious
+     - Weak-inversion PMOS beta multiplier on res_high_po with the cells'
+       device type and source-to-bulk bias, so gm tracks 1/R.
+     - ``gm_tracking`` prints gm times R of a cell in place at tt at 0, 27
+       and 85 C. The other corners and the fc_untrimmed against 1/(RC)
+       comparison are not run yet.
+   * - R4
+     - Trim steps of 3.74% to 3.80% leave 0.2% for mismatch at the 7 to 8
+       carry.
+     - serious
+     - Strong-inversion trim units of at least 40 um2, one cascoded mirror,
+       fc found by bisection to 0.01%.
+     - ``trim`` at tt, with 10 mismatch samples. The 300-sample run outside
+       CI is not run yet.
+   * - R5
+     - A start-up that kicks once and never re-arms reads 0 us when settling
+       is measured to its own final value, and a dead filter passes
+       one-sided rows.
+     - serious
+     - Settling is measured to the value at the end of the first enable,
+       with no figure below half the typical current. Every filter bench
+       checks its operating point before it prints.
+     - ``startup`` at tt, and the planted fault
+       ``tests/faults/startup_no_rearm.patch``, which must fail
+       bias_startup. The whole-filter en toggle run is not run yet.
+   * - R6
+     - A failed operating point silently becomes the state 10 us after
+       power-up, with z nodes hundreds of mV off and a healthy reference.
+     - serious
+     - Operating point check in every filter bench (``op_check.inc``). See
+       B1 for the optran line.
+     - ``tests/test_optran.py`` runs a deck with no DC solution under the
+       project's [spice] init and requires an error and no figure.
+   * - R7
+     - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
+     - moderate
+     - Unused conveyors unbiased, conveyor mirrors matched to 0.5%.
+     - The 100-seed operating point run is not run yet. ``op_check.inc``
+       prints z1 to z4 minus vcm in every run.
+   * - R8
+     - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
+     - moderate
+     - C0 sized so that C0 + Cp = 16 pF.
+     - ``fc`` prints the untrimmed corner at tt. ss_cold is not run yet.
+   * - R9
+     - The conveyor on n1 carries five x outputs and about 145 fF, against
+       40 fF at a p input, so a lone-cell margin is misleading.
+     - moderate
+     - The loop gain of all four active conveyors is measured in place.
+     - ``conveyor_loop`` at tt, printing n1 and each p input apart.
+       ss_cold and ff_hot are not run yet.
+   * - R10
+     - The MIM edge term and an uncascoded trim mirror eat the span margin.
+     - moderate
+     - MIM plates of at least 30 um, res_high_po of at least 2 um width,
+       cascoded trim mirror.
+     - ``trim`` at tt. ss_cold and ff_hot are not run yet.
+   * - R11
+     - A degeneration factor of 4 puts the x output noise at its floor.
+     - moderate
+     - D = 2.5.
+     - ``thd`` and ``noise`` at tt.
+   * - A1
+     - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
+       every loop of the filter. The response then peaks by about 1.5 dB at
+       150 kHz, which trim and the single-point rows hide.
+     - moderate
+     - Long NMOS devices only as fixed current sources in the transconductor
+       (one-sided folded output into PMOS mirrors). The ac bench prints no
+       figure when the response departs by more than 1 dB from Butterworth
+       at its own fc between 100 kHz and 1 MHz.
+     - ``ac`` prints ``shape_db`` at tt.
+   * - A2
+     - No configuration covers the drawn cell, so the rows could pass on its
+       schematic alone.
+     - moderate
+     - A configuration of kind analog for the drawn cdta, and the extracted
+       netlist in all four positions of every filter deck.
+     - Not built yet. The layout is the next step, and the open item is
+       listed in ``signoff/pending``.
+   * - B1
+     - The planned init line ``optran 0 0 0 100n 10u 0`` skips Newton, gmin
+       and source stepping and always takes the transient operating point.
+       On the first bench runs every z node was off by up to 0.4 V.
+     - serious
+     - ``optran 1 1 1 0 10u 0`` keeps the three DC methods and deselects
+       the transient fallback (a zero step).
+     - ``tests/test_optran.py`` shows both lines on the same deck.
