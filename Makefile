@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists typical check clean
 
 all: netlists
 
@@ -20,6 +20,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	    -o $(CURDIR)/build/netlist $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+
+# Main benches at the typical corner, without mismatch samples
+TYPICAL := function ac fc noise thd supply buffer_loop conveyor_loop startup
+
+typical: netlists
+	@for bench in $(TYPICAL); do \
+	    signoff sim signoff/jorpass.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
+	done
+
+# Tests and the whole sign-off, as CI runs them
+check:
+	.ci/run
 
 clean:
 	rm -rf build

@@ -8,7 +8,6 @@
 * test current, so the figure is the current entering z from the n conveyor
 * and the xb output.
 
-.param test_ac = 0
 .include supplies.inc
 vvss    vss   0    0
 vout    out   0    0
@@ -21,7 +20,9 @@ xc2     z2    vss  sky130_fd_pr__cap_mim_m3_1 W=126.34 L=126.34
 xrz2    z2    vcm  vss sky130_fd_pr__res_high_po W=2 L=200
 vx2a    x2a   vcm  0
 vx2b    x2b   vcm  0
-itest   0     z    dc 0 ac {test_ac}
+itest   0     z    dc 0 ac 0
+vquiet  quiet 0    dc 0 ac 1
+rquiet  quiet 0    1k
 xbload  vdd vss ibuf vcm b_out buffer
 cbload  b_out 0    1p
 rbload  b_out 0    100k
@@ -34,13 +35,11 @@ let z_pa  = vector(2)
 let step  = 0
 while step lt 2
   let f_now = freqs[step]
-  alterparam test_ac = 1
-  reset
+  alter @itest[acmag] = 1
   ac lin 1 $&f_now $&f_now
   let z_ohm = abs(v(z))
-  alterparam test_ac = 0
-  reset
-  noise v(z) vdd lin 1 $&f_now $&f_now
+  alter @itest[acmag] = 0
+  noise v(z) vquiet lin 1 $&f_now $&f_now
   setplot noise1
   let vn = onoise_spectrum
   setplot const

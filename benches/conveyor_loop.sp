@@ -11,21 +11,16 @@
 * the filter's own loops also return part of i_t to the node, so the phase is
 * taken wrapped at the crossing rather than unwrapped from the sweep start.
 
-.param input_ac = 1
-.param inject1  = 0
-.param inject2  = 0
-.param inject3  = 0
-.param inject4  = 0
 .include supplies.inc
 .include ../spice/jorpass_core.spice
 
 vvss      vss  0    0
-vsource   src  0    dc {vdd/2} ac {input_ac}
+vsource   src  0    dc {vdd/2} ac 1
 rsource   src  in   1k
-itest_n1  0    n1   dc 0 ac {inject1}
-itest_p2  0    p2   dc 0 ac {inject2}
-itest_p3  0    p3   dc 0 ac {inject3}
-itest_p4  0    p4   dc 0 ac {inject4}
+itest_n1  0    n1   dc 0 ac 0
+itest_p2  0    p2   dc 0 ac 0
+itest_p3  0    p3   dc 0 ac 0
+itest_p4  0    p4   dc 0 ac 0
 .probe i(x1,9) i(x2,9) i(x3,9) i(x4,9)
 
 .control
@@ -38,14 +33,23 @@ set dut = ""
 let margin = vector(4)
 let cell   = 1
 while cell lt 5
-  alterparam input_ac = 0
-  alterparam inject1 = 0
-  alterparam inject2 = 0
-  alterparam inject3 = 0
-  alterparam inject4 = 0
-  alterparam inject$&cell = 1
-  reset
-  option temp=$&meas_temp
+  alter @vsource[acmag] = 0
+  alter @itest_n1[acmag] = 0
+  alter @itest_p2[acmag] = 0
+  alter @itest_p3[acmag] = 0
+  alter @itest_p4[acmag] = 0
+  if cell = 1
+    alter @itest_n1[acmag] = 1
+  end
+  if cell = 2
+    alter @itest_p2[acmag] = 1
+  end
+  if cell = 3
+    alter @itest_p3[acmag] = 1
+  end
+  if cell = 4
+    alter @itest_p4[acmag] = 1
+  end
   ac dec 50 1meg 1g
 
   * n conveyor of cell 1 inverts, the p conveyors of cells 2 to 4 do not

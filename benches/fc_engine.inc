@@ -3,11 +3,13 @@
 * =============================================================================
 * Needs in const: fc_mode (1 search, 0 list), job_codes, trial_count, fc_code
 * (cache at this temperature, -1 where unknown), target, bit_size, pick and
-* meas_temp. reset brings back the deck's .temp, so meas_temp is set again
-* after every reset.
+* meas_temp.
 * Search mode tries pick plus each bit in turn, then pick and pick + 1.
-* Each fc is the -3 dB point against the gain at 1 MHz, bracketed on a sweep of
-* 100 points a decade and bisected in log frequency to 0.005%. Plots are
+* Each fc is the -3 dB point against the gain at 1 MHz, interpolated in log
+* frequency on a sweep of 1000 points a decade (0.23% apart). The gain is
+* smooth there, so the interpolation errs by far less than 0.01%. A bisection
+* would need an AC analysis, and so an operating point, for every step, and
+* the operating point of the whole filter does not always converge. Plots are
 * destroyed after each analysis, so the one in use is always ac1.
 
 .control
@@ -31,13 +33,12 @@ while trial lt trial_count
   end
 
   * ---------------------------------------------------------------------------
-  * Bracket on a sweep, then bisection
+  * Crossing on a dense sweep
   * ---------------------------------------------------------------------------
   if fc_code[code_try] lt 0
-    alterparam code = $&code_try
-    reset
-    option temp=$&meas_temp
-    ac dec 100 10k 1meg
+    let code_set = code_try
+.include set_code.inc
+    ac dec 1000 50k 1meg
     let gain   = db(v(out)/v(in))
     let points = length(gain)
     let g_thr  = gain[points - 1] - 3.0103
@@ -46,34 +47,18 @@ while trial lt trial_count
       let k = k + 1
     end
     let ok_bracket = k gt 0 and gain[k] ge g_thr
-    let f_lo = real(frequency[k - ok_bracket])
-    let f_hi = real(frequency[k])
-    setplot const
-    let f_lo       = ac1.f_lo
-    let f_hi       = ac1.f_hi
-    let g_thr      = ac1.g_thr
-    let ok_bracket = ac1.ok_bracket
-    destroy all
-
     if ok_bracket
-      let step = 0
-      while step lt 9
-        let f_mid = sqrt(f_lo * f_hi)
-        ac lin 1 $&f_mid $&f_mid
-        let g_mid = db(v(out)/v(in))
-        let f_run = real(frequency)
-        setplot const
-        if ac1.g_mid lt g_thr
-          let f_lo = ac1.f_run
-        else
-          let f_hi = ac1.f_run
-        end
-        destroy all
-        let step = step + 1
-      end
-      let fc_code[code_try] = sqrt(f_lo * f_hi)
+      let share = (g_thr - gain[k - 1]) / (gain[k] - gain[k - 1])
+      let f_cross = real(frequency[k - 1]) * (real(frequency[k]) / real(frequency[k - 1])) ^ share
     else
-      echo "fc search: no -3 dB point between 10 kHz and 1 MHz at code $&code_try"
+      let f_cross = 0
+    end
+    setplot const
+    if ac1.ok_bracket
+      let fc_code[code_try] = ac1.f_cross
+      destroy all
+    else
+      echo "fc search: no -3 dB point between 50 kHz and 1 MHz at code $&code_try"
       quit 1
     end
   end

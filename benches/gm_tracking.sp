@@ -5,7 +5,7 @@
 * The bias feeds one cdta as cell 1 is fed, at the mid-scale code. z is held
 * at vcm with a small AC drive and xa is read into a source at vcm. R is a
 * copy of the reference resistor (res_high_po, W 2 um, L 670.4 um) read with
-* 0.2 uA, about the drop it has in the bias. gm R must not move with
+* 1.03 uA, the current it carries in the bias. gm R must not move with
 * temperature or corner, since the trim is set once at 27 C.
 
 .include supplies.inc
@@ -25,7 +25,7 @@ vx2a    x2a   vcm  0
 vx2b    x2b   vcm  0
 
 xrcopy  rtop  0    vss sky130_fd_pr__res_high_po W=2 L=670.4
-iread   0     rtop 0.2u
+iread   0     rtop 1.03u
 
 .control
 let temps  = vector(3)
@@ -37,11 +37,12 @@ let step   = 0
 while step lt 3
   let t_now = temps[step]
   option temp=$&t_now
+  op
+  let r_now  = v(rtop) / 1.03e-6
   ac lin 1 1k 1k
   let gm_now = abs(i(vxa))
-  let r_now  = real(v(rtop)) / 0.2e-6
   setplot const
-  let gm_r[step] = ac1.gm_now * ac1.r_now
+  let gm_r[step] = ac1.gm_now * op1.r_now
   destroy all
   let step = step + 1
 end

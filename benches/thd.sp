@@ -7,9 +7,8 @@
 * last period of a 20-period run, with harmonics up to the ninth. The swing
 * printed is the fundamental's, peak to peak.
 
-.param amplitude = 0
 .include filter.inc
-vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} {amplitude} 300k)
+vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0 300k)
 
 .include trim_search.inc
 .include op_check.inc
@@ -29,9 +28,8 @@ destroy all
 let tone = 0
 while tone lt 2
   let amplitude = out_vpp[tone] / 2 / gain_300k
-  alterparam amplitude = $&amplitude
-  reset
-  option temp=$&meas_temp
+  let offset    = @vdd[dc] / 2
+  alter @vsource[sin] = [ $&offset $&amplitude 300k ]
   tran 10n 66.67u 0 10n
   fourier 300k v(out)
 

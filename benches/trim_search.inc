@@ -39,8 +39,7 @@ end
 let fc_pick_27 = fc_code[pick]
 let fc_code_27 = fc_code
 let meas_temp = run_temp
-alterparam code = $&pick
-reset
-option temp=$&meas_temp
+let code_set  = pick
+.include set_code.inc
 print pick fc_pick_27
 .endc

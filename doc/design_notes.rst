@@ -77,48 +77,139 @@ cause and its fix, by block.
    (-26.5 deg at 1 MHz). L 8 um gives 23 ns, with 0.3 pA/rtHz more noise.
    The mirror is L 8 um, an exception to the device-length rule.
 
-3 Buffer
+3 Bias
+======
+
+3.1 Slow restart
+   A restart took 12.7 us, because the start-up kick went into ng and the
+   10 pF of gate on g was slewed by 0.2 uA. The kick now pulls g down
+   directly.
+
+3.2 Early release at ss_cold
+   Start-up took 32 us at ss_cold, where a g - ng threshold read "running"
+   at 0.5 nA. The release is now a current comparison in a latch, and the
+   zero-state detector only sets the latch.
+
+3.3 Kick stuck on
+   The reference stuck at 6.3 uA with the kick on, because Msz drained ng
+   into x while x was held low. Msz now drives its own node z with a weak
+   pull-up, and Mset sets the latch from z.
+
+3.4 Trim gain law
+   The gain law erred by 0.9% at code 15, because the diode sides of the
+   47:15 stage and of the iota mirror saw a drain voltage that moved with
+   the code while the outputs were cascoded. Both diodes are now
+   low-voltage cascoded, and the worst error over 16 codes is 0.04%.
+
+3.5 Cascodes in triode and scaling
+   The iota cascode sat in triode (0.51 V pin, 0.48 V source), and ibuf was
+   2.6% low because the cascode widths did not scale with the unit count.
+   The iota outputs have their own lvt cascode bias (nci), the units are
+   2.5 um wide, and every cascode scales with its output.
+
+3.6 Second zero state
+   The reference collapsed after the kick at tt and ss_cold, because the
+   cascode bias nc came from the bus that passes through the cascoded
+   device, a loop with its own zero state. At ff_hot, code 15 and 85 C a
+   false state with 12 pA appeared when nc came from g. nc is now copied
+   from pc, which comes from ng.
+
+3.7 Reference not proportional to temperature
+   The reference current times R rises 8.5% from 0 to 85 C while the
+   absolute temperature rises 31%, because gm/Id times Vt of pfet_01v8 in
+   this kit moves with current density and temperature. gm times R stays
+   flat only where the pair device runs near 7.4 nA per square, the
+   geometric mean of the densities of Mref and Mk. The cdta pair runs near
+   34 nA per square, so the trimmed corner falls by 11% at 85 C (fc bench,
+   tt, temp 85) and gm times R spreads by 17% (gm_tracking bench). Open:
+   the pair density or the reference must change.
+
+3.8 Planted fault at ff_hot
+   The first planted fault (Msz gate on vss) still re-armed, because the en
+   edge coupled through Mzp and pulled z below ground. The fault now ties
+   the gate of Mset to vdd. At ff_hot the faulty reference still restarts
+   from leakage in 10.9 us, so the fault is caught at tt and ss_cold only.
+
+4 Buffer
 ========
 
-3.1 Low loop gain
+4.1 Low loop gain
    The loop gain was only 10 dB, with 14 mV between output and input,
    because the pfet_01v8 load at L 4 um needed about 1.05 V of Vsg and
    pushed the input device into triode. The load and second stage are
    pfet_01v8_lvt.
 
-3.2 Phase margin at ff_hot
+4.2 Phase margin at ff_hot
    With the lvt load at W/L 20/4 the margin was 60.6 deg at ff_hot, because
    the mirror pole (about 11 MHz) sat near the 8 MHz unity-gain frequency.
    The load is now W/L 10/2, an exception to the device-length rule that the
    noise budget allows, since the input pair dominates the buffer noise.
 
-3.3 Nulling resistor against two corners
+4.3 Nulling resistor against two corners
    No single nulling resistor held both 65 deg at ff_hot and a flat gain to
    1 MHz at ss_cold, where res_high_po is high. The unity-gain frequency was
    raised to 12 MHz (CC from 3.2 to 2.3 pF, second stage doubled), with RZ
    of L 26 um.
 
-4 Testbenches
+5 Testbenches
 =============
 
-4.1 Transient operating point
+5.1 Transient operating point
    With the planned init line 'optran 0 0 0 100n 10u 0', every operating
    point came from a 10 us transient from power-up, and the first runs had
    z nodes up to 0.4 V from vcm. That line turns off Newton, gmin and source
    stepping. The project uses 'optran 1 1 1 0 10u 0', whose zero step
    deselects the transient fallback.
 
-4.2 Comparison operators in control blocks
+5.2 Comparison operators in control blocks
    In nested control blocks, ngspice read 'a > 0' as an output redirection
    to a file named 0, and a loop test silently used a truncated expression.
    Every comparison in the benches uses gt, lt, ge and le.
 
-4.3 Fourier vector names
+5.3 Fourier vector names
    ngspice numbers the vectors of each fourier call anew (fourier11, then
    fourier21), so a loop that read fourier11 on its second pass failed. The
    thd bench builds the name from its pass count.
 
-4.4 Analysis temperature after reset
+5.4 Analysis temperature after reset
    The trim search runs at 27 C by 'option temp', but every 'reset' brings
    back the deck's .temp, so the first searches ran at the corner's
    temperature. The temperature is set again after every reset.
+
+5.5 Operating point of the whole filter
+   Each cell and the bias converge alone, but Newton, gmin and source
+   stepping failed on the whole filter for some trim codes, temperatures and
+   corners. The DC loop through the four cells has a gain near 1e12, and the
+   solution, when found, is unique (the same reference current from every
+   start tried). rshunt of 10 Gohm on every node and a pivot threshold
+   (pivrel) of 1e-2 made every operating point of the sign-off run converge.
+   Nodesets on the reference nodes mended some points and broke others, so
+   none is used. A long transient operating point converged everywhere but
+   gave trim steps from 2.4% to 4.2% where the DC solution gives 3.2% to
+   3.5%, so the transient fallback stays off. The fc search takes one
+   operating point per code (a dense sweep in place of a bisection), which
+   leaves fewer points to fail. A search at 27 C inside a deck made for
+   85 C still fails on about a quarter of the codes in a stand-alone
+   operating point test, so the margin is thin.
+
+6 Filter
+========
+
+6.1 Noise over the limit
+   The output noise is 228 uVrms at tt and 266 uVrms at ff_hot (noise
+   bench), against 150 uVrms. At tt the transconductor cores give
+   154 uVrms and the bias 108 uVrms. The bias share is the noise of the
+   conveyor bias currents, which the conveyors pass straight into the z
+   nodes. The single-sided transconductor output doubles the current per
+   uS, and the slope factor of about 2.2 of pfet_01v8 raises it again.
+   Open.
+
+6.2 Offset at z4 with mismatch
+   In mismatch sample 3 at tt, z4 sits 454 mV below vcm and the operating
+   point check refuses the run (fc, trim and thd benches). Offsets of the
+   conveyors and x outputs collect at z4 as the review predicted. Open.
+
+6.3 Trim span at ss_cold
+   The highest corner at ss_cold is 94.1 kHz against 100 kHz (trim bench),
+   partly because Gm/I of the cell falls at high current (-1.6% at 1.3 times the
+   current at tt, -3.5% at ss_cold) and compresses the upper codes. Open.
