@@ -30,32 +30,38 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
        unbiased through their own bias pins, D = 2.5, a budget per z node.
      - ``noise`` prints the output noise and the part entering each z node
        (``z1_uvrms`` to ``z4_uvrms``, ``core_uvrms`` for the transconductor
-       cores), run at tt. ``cell_noise`` prints the z noise of one loaded
-       cell in pA/rtHz. ff_hot is not run yet.
+       cores). It reads 228 uVrms at tt and 266 uVrms at ff_hot, so the case
+       still holds and the row is pending. ``cell_noise`` prints the z noise
+       of one loaded cell, 3.9 pA/rtHz at 100 kHz at tt.
    * - R2
      - The kit's NMOS flicker noise exceeds thermal noise at 100 kHz below
        L = 20 um, which would take the total over the limit.
      - serious
      - Every device whose noise reaches a z node is a PMOS with L of at
        least 4 um or an NMOS with L of at least 20 um.
-     - ``noise`` prints ``flicker_pct``, run at tt. ff_hot is not run yet.
+     - ``noise`` prints ``flicker_pct`` at every corner (11% of the noise
+       power at tt).
    * - R3
      - A strong-inversion reference gives gm proportional to 1/(u R^2 T), an
        untrimmed spread of 2.15 that no 4-bit trim spans.
      - serious
      - Weak-inversion PMOS beta multiplier on res_high_po with the cells'
        device type and source-to-bulk bias, so gm tracks 1/R.
-     - ``gm_tracking`` prints gm times R of a cell in place at tt at 0, 27
-       and 85 C. The other corners and the fc_untrimmed against 1/(RC)
-       comparison are not run yet.
+     - ``gm_tracking`` prints gm times R of a cell fed by the bias at 0, 27
+       and 85 C at tt. It spreads by 17%, because the reference is not
+       proportional to absolute temperature at the pair's current density
+       (design notes 3.7), so the case still holds in another form. The
+       other corners and the fc_untrimmed against 1/(RC) comparison are not
+       run yet.
    * - R4
      - Trim steps of 3.74% to 3.80% leave 0.2% for mismatch at the 7 to 8
        carry.
      - serious
      - Strong-inversion trim units of at least 40 um2, one cascoded mirror,
        fc found by bisection to 0.01%.
-     - ``trim`` at tt, with 10 mismatch samples. The 300-sample run outside
-       CI is not run yet.
+     - ``trim`` at every corner and with 10 mismatch samples at tt: steps of
+       3.05% to 3.66% in nine samples, the tenth refused by the operating
+       point check (R7). The 300-sample run outside CI is not run yet.
    * - R5
      - A start-up that kicks once and never re-arms reads 0 us when settling
        is measured to its own final value, and a dead filter passes
@@ -64,9 +70,10 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - Settling is measured to the value at the end of the first enable,
        with no figure below half the typical current. Every filter bench
        checks its operating point before it prints.
-     - ``startup`` at tt, and the planted fault
-       ``tests/faults/startup_no_rearm.patch``, which must fail
-       bias_startup. The whole-filter en toggle run is not run yet.
+     - ``startup`` at every corner (2.2 to 2.7 us), and the planted fault
+       ``tests/faults/startup_no_rearm.patch``, which fails bias_startup at
+       tt and ss_cold (at ff_hot leakage restarts the faulty reference in
+       10.9 us). The whole-filter en toggle run is not run yet.
    * - R6
      - A failed operating point silently becomes the state 10 us after
        power-up, with z nodes hundreds of mV off and a healthy reference.
@@ -79,31 +86,35 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
      - moderate
      - Unused conveyors unbiased, conveyor mirrors matched to 0.5%.
-     - The 100-seed operating point run is not run yet. ``op_check.inc``
-       prints z1 to z4 minus vcm in every run.
+     - ``op_check.inc`` prints z1 to z4 minus vcm in every run. Mismatch
+       sample 3 at tt leaves z4 454 mV off vcm, so the case holds and the
+       mismatch rows are pending. The 100-seed run is not run yet.
    * - R8
      - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
      - moderate
      - C0 sized so that C0 + Cp = 16 pF.
-     - ``fc`` prints the untrimmed corner at tt. ss_cold is not run yet.
+     - ``fc`` prints the untrimmed corner at every corner at 0 and 85 C.
+       The mid-scale check at 27 C before trim is not run yet.
    * - R9
      - The conveyor on n1 carries five x outputs and about 145 fF, against
        40 fF at a p input, so a lone-cell margin is misleading.
      - moderate
      - The loop gain of all four active conveyors is measured in place.
-     - ``conveyor_loop`` at tt, printing n1 and each p input apart.
-       ss_cold and ff_hot are not run yet.
+     - ``conveyor_loop`` at every corner, printing n1 and each p input
+       apart: 65.4 to 68.8 deg, n1 the worst.
    * - R10
      - The MIM edge term and an uncascoded trim mirror eat the span margin.
      - moderate
      - MIM plates of at least 30 um, res_high_po of at least 2 um width,
        cascoded trim mirror.
-     - ``trim`` at tt. ss_cold and ff_hot are not run yet.
+     - ``trim`` at every corner. The highest corner at ss_cold is 94.1 kHz,
+       so the case still holds and trim_span_high is pending.
    * - R11
      - A degeneration factor of 4 puts the x output noise at its floor.
      - moderate
      - D = 2.5.
-     - ``thd`` and ``noise`` at tt.
+     - ``thd`` at every corner: -42.1 to -47.0 dBc at 100 mVpp, -33.9 to
+       -37.2 dBc at 200 mVpp (stretch). ``noise`` as for R1.
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at
@@ -113,7 +124,9 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
        (one-sided folded output into PMOS mirrors). The ac bench prints no
        figure when the response departs by more than 1 dB from Butterworth
        at its own fc between 100 kHz and 1 MHz.
-     - ``ac`` prints ``shape_db`` at tt.
+     - ``ac`` prints ``shape_db`` and refuses to print its rows above 1 dB.
+       The p conveyor's inverting mirror is still an NMOS of L 8 um in the
+       signal path (23 ns). The rows print at every corner.
    * - A2
      - No configuration covers the drawn cell, so the rows could pass on its
        schematic alone.
@@ -130,3 +143,11 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - ``optran 1 1 1 0 10u 0`` keeps the three DC methods and deselects
        the transient fallback (a zero step).
      - ``tests/test_optran.py`` shows both lines on the same deck.
+   * - B2
+     - Newton, gmin and source stepping fail on the whole filter at some trim
+       codes and temperatures, so a bench stops without figures.
+     - moderate
+     - rshunt of 10 Gohm and pivrel of 1e-2 in [spice] options, one
+       operating point per trim code in the fc search (design notes 5.5).
+     - Every bench of the sign-off run converges at every corner. The
+       margin is thin and is not covered by a test of its own.
