@@ -21,13 +21,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 
-# Main benches at the typical corner, without mismatch samples
+# Main benches at the typical corner, without mismatch samples. Every bench
+# runs, and the target fails at the end if a row was missed or a run failed.
 TYPICAL := function ac fc noise thd supply buffer_loop conveyor_loop startup
 
 typical: netlists
-	@for bench in $(TYPICAL); do \
-	    signoff sim signoff/jorpass.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
-	done
+	@status=0; for bench in $(TYPICAL); do \
+	    signoff sim signoff/jorpass.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || status=1; \
+	done; exit $$status
 
 # Tests and the whole sign-off, as CI runs them
 check:

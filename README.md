@@ -45,6 +45,8 @@ The table below gives the state of the first cut on transistors. Every figure co
 | THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -40.5 to -44.2 dBc in 9 samples | | sample 3 refused | thd |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built | | | model |
 
+At tt the noise bench splits the output noise by where it enters: 82, 79, 49 and 23 uVrms through z1 to z4, 154 uVrms from the transconductor cores (whose noise reaches two z nodes), 108 uVrms from the bias and 17 uVrms from the buffer, with 11% of the power in flicker noise. The response departs from a Butterworth response at its own corner by 0.35 dB at most between 100 kHz and 1 MHz (ac bench, `shape_db`).
+
 ## 2 Using it
 
 The project needs the `signoff` command, the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, OpenROAD, GNU make, patch and Python 3. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -53,7 +55,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---------|--------------|
-| `make typical` | netlists the cells with xschem and runs the main benches at tt, without mismatch samples |
+| `make typical` | netlists the cells with xschem and runs the main benches at tt, without mismatch samples; it fails at the end while a row is missed (fc_trimmed and noise at tt) |
 | `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, runs the tests and `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
 The locked corners and rows are copied from the specification's lock with `rsync -rl --exclude pending ../shared/lock/ .` and checked with `signoff lock`.
