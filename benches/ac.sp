@@ -1,4 +1,4 @@
-* ac.sp : passband gain and attenuation, trimmed
+* Jorpass passband gain and attenuation, trimmed
 * =============================================================================
 * ac.sp : passband gain, attenuation and Butterworth shape, trimmed
 * =============================================================================

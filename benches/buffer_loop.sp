@@ -1,4 +1,4 @@
-* buffer_loop.sp : buffer loop gain in place, into 1 pF and 100 kohm
+* Jorpass buffer loop gain in place, into 1 pF and 100 kohm
 * =============================================================================
 * buffer_loop.sp : buffer phase margin in place in the filter, trimmed
 * =============================================================================

@@ -1,4 +1,4 @@
-* cell_noise.sp : z noise current of one loaded cell
+* Jorpass z noise current of one loaded cell
 * =============================================================================
 * cell_noise.sp : z noise current of one loaded cell, in pA/rtHz
 * =============================================================================

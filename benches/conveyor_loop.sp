@@ -1,4 +1,4 @@
-* conveyor_loop.sp : conveyor loop gain in place, all four active conveyors
+* Jorpass conveyor loop gain in place, all four active conveyors
 * =============================================================================
 * conveyor_loop.sp : flipped-voltage-follower loop phase margin in place
 * =============================================================================

@@ -1,4 +1,4 @@
-* fc.sp : -3 dB corner, trimmed and untrimmed
+* Jorpass -3 dB corner, trimmed and untrimmed
 * =============================================================================
 * fc.sp : -3 dB corner, trimmed at 27 C and measured at the run temperature
 * =============================================================================

@@ -7,4 +7,3 @@
 
 rsource src  in   1k
 xdut    vdd  0    in out vcm en trim0 trim1 trim2 trim3 jorpass
-

@@ -1,4 +1,4 @@
-* function.sp : 500 kHz carrier with a 10 kHz interferer
+* Jorpass 500 kHz carrier with a 10 kHz interferer
 * =============================================================================
 * function.sp : 500 kHz carrier passed, 10 kHz interferer stripped, trimmed
 * =============================================================================

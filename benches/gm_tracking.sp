@@ -1,4 +1,4 @@
-* gm_tracking.sp : transconductance times reference resistance over temperature
+* Jorpass transconductance times reference resistance over temperature
 * =============================================================================
 * gm_tracking.sp : gm of a 7-unit cell times R of the reference resistor
 * =============================================================================

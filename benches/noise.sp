@@ -1,4 +1,4 @@
-* noise.sp : output noise from 100 kHz to 1 MHz, trimmed
+* Jorpass output noise from 100 kHz to 1 MHz, trimmed
 * =============================================================================
 * noise.sp : output noise 100 kHz to 1 MHz, buffer included, trimmed
 * =============================================================================

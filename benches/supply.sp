@@ -1,4 +1,4 @@
-* supply.sp : supply current, enabled and idle
+* Jorpass supply current, enabled and idle
 * =============================================================================
 * supply.sp : supply current, enabled and idle, from a transient
 * =============================================================================

@@ -1,4 +1,4 @@
-* thd.sp : THD of a 300 kHz tone at 100 and 200 mVpp output
+* Jorpass THD of a 300 kHz tone at 100 and 200 mVpp output
 * =============================================================================
 * thd.sp : THD of a 300 kHz tone at 100 and 200 mVpp output, trimmed
 * =============================================================================

@@ -1,4 +1,4 @@
-* trim.sp : -3 dB corner at all 16 trim codes, 27 C
+* Jorpass -3 dB corner at all 16 trim codes, 27 C
 * =============================================================================
 * trim.sp : trim law, all 16 codes at 27 C
 * =============================================================================

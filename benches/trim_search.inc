@@ -37,7 +37,6 @@ if pick lt 15
   end
 end
 let fc_pick_27 = fc_code[pick]
-let fc_code_27 = fc_code
 let meas_temp = run_temp
 let code_set  = pick
 .include set_code.inc
