@@ -213,3 +213,12 @@ cause and its fix, by block.
    The highest corner at ss_cold is 94.1 kHz against 100 kHz (trim bench),
    partly because Gm/I of the cell falls at high current (-1.6% at 1.3 times the
    current at tt, -3.5% at ss_cold) and compresses the upper codes. Open.
+
+6.4 Slow first enable
+   With en low during the supply ramp, z2 to z4 sit near 0.2 V when en
+   rises. They then slew up one after another, each through the x outputs
+   of the cell before it into 32 to 39 pF, and z4 is still 0.24 V below
+   vcm 40 us after the edge (en_toggle bench at tt: 683 mV at 20 us after
+   the first enable, 12 mV after the second, whose nodes had no time to
+   drift). The recovery needs each z node held at vcm while settle is high.
+   Open.
