@@ -35,11 +35,12 @@ typical: netlists
 # -----------------------------------------------------------------------------
 # Each run goes on through a missed row and fails at the end.
 RUNS     := build/runs
+SIM_JOBS ?= 8
 BLOCKS   := startup buffer_loop cell_loop
 CROSSED  := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 
 offsets: netlists
-	signoff sim signoff/jorpass.toml offsets --corner tt --samples 100 --out $(RUNS)/offsets
+	signoff sim signoff/jorpass.toml offsets --corner tt --samples 100 -j $(SIM_JOBS) --out $(RUNS)/offsets
 	@status=0; for node in dz1_mv dz2_mv dz3_mv dout_mv; do \
 	    python3 benches/sample_stats.py $(RUNS)/offsets/spec/offsets $$node || status=1; \
 	done; \
@@ -47,21 +48,21 @@ offsets: netlists
 	exit $$status
 
 trim-mismatch: netlists
-	signoff sim signoff/jorpass.toml trim --corner tt --samples 300 --out $(RUNS)/trim_mismatch; \
+	signoff sim signoff/jorpass.toml trim --corner tt --samples 300 -j $(SIM_JOBS) --out $(RUNS)/trim_mismatch; \
 	status=$$?; \
 	python3 benches/sample_stats.py $(RUNS)/trim_mismatch/spec/trim step_max_pct --max 3.95 || status=1; \
 	exit $$status
 
 crossings: netlists
 	@status=0; \
-	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSED) --samples 0 \
+	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSED) --samples 0 -j $(SIM_JOBS) \
 	    --out $(RUNS)/crossings_blocks || status=1; \
-	signoff sim benches/crossings.toml fc --corner tt_grid,ss_grid,ff_grid --samples 0 \
+	signoff sim benches/crossings.toml fc --corner tt_grid,ss_grid,ff_grid --samples 0 -j $(SIM_JOBS) \
 	    --at vdd=1.7,1.8,1.9 --at temp=0,27,85 --out $(RUNS)/crossings_filter || status=1; \
 	exit $$status
 
 en-toggle: netlists
-	signoff sim signoff/jorpass.toml en_toggle --corner tt,ss_cold,ff_hot --samples 0 --out $(RUNS)/en_toggle
+	signoff sim signoff/jorpass.toml en_toggle --corner tt,ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(RUNS)/en_toggle
 
 # Tests and the whole sign-off, as CI runs them
 check:
