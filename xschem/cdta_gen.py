@@ -161,69 +161,69 @@ def build():
         y = 200
         c.title(f"---- slice {j}, group s{g} ----", x, y - 60)
         # followers
-        c.mos(f"MFA{j}", "nfet", "vdd", "z", f"fa{j}", f"fa{j}", z["fol_w"], z["fol_l"], x, y + 160,
+        c.mos(f"MGFA{j}", "nfet", "vdd", "z", f"fa{j}", f"fa{j}", z["fol_w"], z["fol_l"], x, y + 160,
               "L 20u, bulk to source: z down one Vgs for the pair")
-        c.mos(f"MSA{j}", "nfet", f"fa{j}", f"ng{g}", "vss", "vss", z["sink_w"], z["sink_l"], x, y + 320,
+        c.mos(f"MGSA{j}", "nfet", f"fa{j}", f"ng{g}", "vss", "vss", z["sink_w"], z["sink_l"], x, y + 320,
               "L 20u sink, low gm", mult=z["sink_m"])
-        c.mos(f"MFB{j}", "nfet", "vdd", "vcm", f"fb{j}", f"fb{j}", z["fol_w"], z["fol_l"], x + CX, y + 160,
-              "same as MFA on the vcm side")
-        c.mos(f"MSB{j}", "nfet", f"fb{j}", f"ng{g}", "vss", "vss", z["sink_w"], z["sink_l"], x + CX, y + 320,
-              "same as MSA", mult=z["sink_m"])
+        c.mos(f"MGFB{j}", "nfet", "vdd", "vcm", f"fb{j}", f"fb{j}", z["fol_w"], z["fol_l"], x + CX, y + 160,
+              "same as MGFA on the vcm side")
+        c.mos(f"MGSB{j}", "nfet", f"fb{j}", f"ng{g}", "vss", "vss", z["sink_w"], z["sink_l"], x + CX, y + 320,
+              "same as MGSA", mult=z["sink_m"])
         # tail, degeneration and pair
         xp = x + 2 * CX
-        c.mos(f"MT{j}", "pfet", f"t{j}", f"tg{g}", "vdd", "vdd", z["ref_w"], z["ref_l"], xp + CX // 2, y,
+        c.mos(f"MGT{j}", "pfet", f"t{j}", f"tg{g}", "vdd", "vdd", z["ref_w"], z["ref_l"], xp + CX // 2, y,
               "tail twice iota", mult=z["tail_m"])
-        c.res(f"RSA{j}", f"t{j}", f"sa{j}", "vdd", z["rs_l"], xp + 20, y + 160,
+        c.res(f"RGSA{j}", f"t{j}", f"sa{j}", "vdd", z["rs_l"], xp + 20, y + 160,
               "degeneration, D near 2.5, tracks the reference resistor")
-        c.res(f"RSB{j}", f"t{j}", f"sb{j}", "vdd", z["rs_l"], xp + CX + 20, y + 160,
+        c.res(f"RGSB{j}", f"t{j}", f"sb{j}", "vdd", z["rs_l"], xp + CX + 20, y + 160,
               "degeneration, D near 2.5, tracks the reference resistor")
-        c.mos(f"M1{j}", "pfet", f"da{j}", f"fa{j}", f"sa{j}", f"t{j}", z["pair_w"], z["pair_l"], xp, y + 320,
+        c.mos(f"MG1{j}", "pfet", f"da{j}", f"fa{j}", f"sa{j}", f"t{j}", z["pair_w"], z["pair_l"], xp, y + 320,
               "pair at 8.7 nA/sq, gm R flat over temperature", nf=z["pair_nf"])
-        c.mos(f"M2{j}", "pfet", f"db{j}", f"fb{j}", f"sb{j}", f"t{j}", z["pair_w"], z["pair_l"], xp + CX, y + 320,
+        c.mos(f"MG2{j}", "pfet", f"db{j}", f"fb{j}", f"sb{j}", f"t{j}", z["pair_w"], z["pair_l"], xp + CX, y + 320,
               "pair at 8.7 nA/sq, gm R flat over temperature", nf=z["pair_nf"])
-        c.cap(f"CS{j}", f"sa{j}", f"sb{j}", z["cs_w"], z["cs_w"], xp + CX // 2, y + 240,
+        c.cap(f"CG{j}", f"sa{j}", f"sb{j}", z["cs_w"], z["cs_w"], xp + CX // 2, y + 240,
               "lead zero at 1/(2 pi 2Rs Cs) offsets the mirror delay")
         # side A: low-voltage cascoded NMOS diode and two sinks
-        c.mos(f"MKDA{j}", "nlvt", f"da{j}", "vcm", f"ea{j}", "vss", z["ncas_w"], z["ncas_l"], xp, y + 480,
+        c.mos(f"MGKA{j}", "nlvt", f"da{j}", "vcm", f"ea{j}", "vss", z["ncas_w"], z["ncas_l"], xp, y + 480,
               "diode at the sinks' Vds")
-        c.mos(f"MNA{j}", nmk, f"ea{j}", f"da{j}", f"ra{j}", "vss", z["nm_w"], z["nm_l"], xp, y + 640,
+        c.mos(f"MGNA{j}", nmk, f"ea{j}", f"da{j}", f"ra{j}", "vss", z["nm_w"], z["nm_l"], xp, y + 640,
               "short, degenerated: fast, flicker divided by 1 + gm Rd")
-        c.res(f"RNA{j}", f"ra{j}", "vss", "vss", z["rd_l"], xp + 20, y + 800, "Rd, 0.25 V drop")
-        c.mos(f"MXA{j}", nmk, f"ka{j}", f"da{j}", f"rxa{j}", "vss", z["nm_w"], z["nm_l"], xp - 2 * CX, y + 640,
+        c.res(f"RGNA{j}", f"ra{j}", "vss", "vss", z["rd_l"], xp + 20, y + 800, "Rd, 0.25 V drop")
+        c.mos(f"MAN{j}", nmk, f"ka{j}", f"da{j}", f"rxa{j}", "vss", z["nm_w"], z["nm_l"], xp - 2 * CX, y + 640,
               "sink into xa")
-        c.res(f"RXA{j}", f"rxa{j}", "vss", "vss", z["rd_l"], xp - 2 * CX + 20, y + 800, "Rd")
-        c.mos(f"MXB{j}", nmk, f"kb{j}", f"da{j}", f"rxb{j}", "vss", z["nm_w"], z["nm_l"], xp - CX, y + 640,
+        c.res(f"RAN{j}", f"rxa{j}", "vss", "vss", z["rd_l"], xp - 2 * CX + 20, y + 800, "Rd")
+        c.mos(f"MBN{j}", nmk, f"kb{j}", f"da{j}", f"rxb{j}", "vss", z["nm_w"], z["nm_l"], xp - CX, y + 640,
               "sink into xb")
-        c.res(f"RXB{j}", f"rxb{j}", "vss", "vss", z["rd_l"], xp - CX + 20, y + 800, "Rd")
-        c.mos(f"MKA{j}", "nlvt", "xa", "vcm", f"ka{j}", "vss", z["ncas_w"], z["ncas_l"], xp - 2 * CX, y + 480,
+        c.res(f"RBN{j}", f"rxb{j}", "vss", "vss", z["rd_l"], xp - CX + 20, y + 800, "Rd")
+        c.mos(f"MAK{j}", "nlvt", "xa", "vcm", f"ka{j}", "vss", z["ncas_w"], z["ncas_l"], xp - 2 * CX, y + 480,
               "lvt cascode on vcm")
-        c.mos(f"MKB{j}", "nlvt", "xb", "vcm", f"kb{j}", "vss", z["ncas_w"], z["ncas_l"], xp - CX, y + 480,
+        c.mos(f"MBK{j}", "nlvt", "xb", "vcm", f"kb{j}", "vss", z["ncas_w"], z["ncas_l"], xp - CX, y + 480,
               "lvt cascode on vcm")
         # side B: NMOS diode, copy, PMOS diode and two sources
-        c.mos(f"MKDB{j}", "nlvt", f"db{j}", "vcm", f"eb{j}", "vss", z["ncas_w"], z["ncas_l"], xp + CX, y + 480,
-              "as MKDA")
-        c.mos(f"MNB{j}", nmk, f"eb{j}", f"db{j}", f"rb{j}", "vss", z["nm_w"], z["nm_l"], xp + CX, y + 640,
-              "as MNA")
-        c.res(f"RNB{j}", f"rb{j}", "vss", "vss", z["rd_l"], xp + CX + 20, y + 800, "Rd")
-        c.mos(f"MNC{j}", nmk, f"kc{j}", f"db{j}", f"rc{j}", "vss", z["nm_w"], z["nm_l"], xp + 2 * CX, y + 640,
+        c.mos(f"MGKB{j}", "nlvt", f"db{j}", "vcm", f"eb{j}", "vss", z["ncas_w"], z["ncas_l"], xp + CX, y + 480,
+              "as MGKA")
+        c.mos(f"MGNB{j}", nmk, f"eb{j}", f"db{j}", f"rb{j}", "vss", z["nm_w"], z["nm_l"], xp + CX, y + 640,
+              "as MGNA")
+        c.res(f"RGNB{j}", f"rb{j}", "vss", "vss", z["rd_l"], xp + CX + 20, y + 800, "Rd")
+        c.mos(f"MGNC{j}", nmk, f"kc{j}", f"db{j}", f"rc{j}", "vss", z["nm_w"], z["nm_l"], xp + 2 * CX, y + 640,
               "copy to the PMOS mirror")
-        c.res(f"RNC{j}", f"rc{j}", "vss", "vss", z["rd_l"], xp + 2 * CX + 20, y + 800, "Rd")
-        c.mos(f"MKC{j}", "nlvt", f"pd{j}", "vcm", f"kc{j}", "vss", z["ncas_w"], z["ncas_l"], xp + 2 * CX, y + 480,
+        c.res(f"RGNC{j}", f"rc{j}", "vss", "vss", z["rd_l"], xp + 2 * CX + 20, y + 800, "Rd")
+        c.mos(f"MGKC{j}", "nlvt", f"pd{j}", "vcm", f"kc{j}", "vss", z["ncas_w"], z["ncas_l"], xp + 2 * CX, y + 480,
               "same Vds as the sinks")
-        c.mos(f"MQD{j}", "plvt", f"pd{j}", "vcp", f"qd{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 2 * CX, y + 320,
+        c.mos(f"MGQD{j}", "plvt", f"pd{j}", "vcp", f"qd{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 2 * CX, y + 320,
               "diode at the sources' Vds")
-        c.mos(f"MPD{j}", "plvt", f"qd{j}", f"pd{j}", f"rpd{j}", "vdd", z["pm_w"], z["pm_l"], xp + 2 * CX, y + 160,
+        c.mos(f"MGPD{j}", "plvt", f"qd{j}", f"pd{j}", f"rpd{j}", "vdd", z["pm_w"], z["pm_l"], xp + 2 * CX, y + 160,
               "short, degenerated PMOS diode")
-        c.res(f"RPD{j}", "vdd", f"rpd{j}", "vdd", z["rp_l"], xp + 2 * CX + 20, y, "Rd of the PMOS mirror")
-        c.mos(f"MPA{j}", "plvt", f"qa{j}", f"pd{j}", f"rpa{j}", "vdd", z["pm_w"], z["pm_l"], xp + 3 * CX, y + 160,
+        c.res(f"RGPD{j}", "vdd", f"rpd{j}", "vdd", z["rp_l"], xp + 2 * CX + 20, y, "Rd of the PMOS mirror")
+        c.mos(f"MAP{j}", "plvt", f"qa{j}", f"pd{j}", f"rpa{j}", "vdd", z["pm_w"], z["pm_l"], xp + 3 * CX, y + 160,
               "source into xa")
-        c.res(f"RPA{j}", "vdd", f"rpa{j}", "vdd", z["rp_l"], xp + 3 * CX + 20, y, "Rd")
-        c.mos(f"MQA{j}", "plvt", "xa", "vcp", f"qa{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 3 * CX, y + 320,
+        c.res(f"RAP{j}", "vdd", f"rpa{j}", "vdd", z["rp_l"], xp + 3 * CX + 20, y, "Rd")
+        c.mos(f"MAQ{j}", "plvt", "xa", "vcp", f"qa{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 3 * CX, y + 320,
               "lvt cascode")
-        c.mos(f"MPB{j}", "plvt", f"qb{j}", f"pd{j}", f"rpb{j}", "vdd", z["pm_w"], z["pm_l"], xp + 4 * CX, y + 160,
+        c.mos(f"MBP{j}", "plvt", f"qb{j}", f"pd{j}", f"rpb{j}", "vdd", z["pm_w"], z["pm_l"], xp + 4 * CX, y + 160,
               "source into xb")
-        c.res(f"RPB{j}", "vdd", f"rpb{j}", "vdd", z["rp_l"], xp + 4 * CX + 20, y, "Rd")
-        c.mos(f"MQB{j}", "plvt", "xb", "vcp", f"qb{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 4 * CX, y + 320,
+        c.res(f"RBP{j}", "vdd", f"rpb{j}", "vdd", z["rp_l"], xp + 4 * CX + 20, y, "Rd")
+        c.mos(f"MBQ{j}", "plvt", "xb", "vcp", f"qb{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 4 * CX, y + 320,
               "lvt cascode")
 
     # -------------------------------------------------------------------------
