@@ -23,8 +23,8 @@ STUB = 20
 REACH = 700
 
 # Nets always joined by name
-LABELLED = {"vdd", "vss", "vcm", "vcp", "settle", "settleb", "s1", "s2", "s4", "s1b", "s2b", "s4b",
-            "tg", "tg1", "tg2", "tg4", "ng", "ng1", "ng2", "ng4", "z", "xa", "xb", "p", "n",
+LABELLED = {"vdd", "vss", "vcm", "vcp", "vcn", "settle", "settleb", "s1", "s2", "s4", "s1b", "s2b", "s4b",
+            "tg", "tg1", "tg2", "tg4", "fm", "ng", "ng1", "ng2", "ng4", "z", "xa", "xb", "p", "n",
             "iota", "icdp", "icdn", "cbn", "cbp", "vn", "vp"}
 
 

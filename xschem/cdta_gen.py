@@ -22,19 +22,19 @@ OUT = Path(__file__).with_name("cdta.sch")
 SIZE = {
     # tail reference and slice tails
     "ref_w": 1, "ref_l": 8, "ref_m": 5,
-    "tail_m": 10,
+    "tail_m": 4,
     # pair and degeneration
     "pair_w": 30, "pair_l": 0.5, "pair_nf": 2,
-    "rs_l": 128, "cs_w": 8,
+    "deg_w": 12, "cs_w": 8,
     # pair-gate followers and their sinks
-    "fol_w": 8, "fol_l": 20,
+    "fol_w": 8, "fol_l": 20, "fol_k": "nlvt",
     "sink_w": 1, "sink_l": 20, "sink_m": 8,
     "nref_m": 4,
     # output mirrors
     "nm_w": 2, "nm_l": 1, "rd_l": 320, "nm_lvt": 1,
     "pm_w": 0.42, "pm_l": 1, "rp_l": 320,
     "ncas_w": 24, "ncas_l": 0.5, "pcas_w": 4, "pcas_l": 1,
-    "vcp_w": 1, "vcp_l": 8,
+    "vcp_w": 0.42, "vcp_l": 4, "vcn_w": 0.5, "vcn_l": 2,
     # conveyors
     "cdio_w": 1.5, "cdio_l": 20, "cd_m": 3,
     "shunt_w": 6, "shunt_l": 4,
@@ -125,18 +125,33 @@ def build():
     c.mos("MRC2", "nfet", "vss", "ng", "vss", "vss", z["cap_w"], z["cap_l"], x0 + 7 * CX, -240,
           mult=z["cap_m"], note="6.7 pF gate: with the pseudo-resistor, R C^2 near 20 Mohm pF^2")
 
-    # PMOS cascode bias
-    c.mos("MCP", "pfet", "vcp", "vcp", "vdd", "vdd", z["vcp_w"], z["vcp_l"], x0 + 8 * CX, -400,
-          "strong inversion: cascode sources 0.6 V below vdd")
+    # Cascode gate lines: replicas of the degenerated mirrors, so the mirror
+    # devices keep their Vds at every corner
+    c.res("RCP", "vdd", "rcp", "vdd", z["rp_l"], x0 + 8 * CX + 20, -560, "replica of the PMOS mirror Rd")
+    c.mos("MCP", "plvt", "vcp", "vcp", "rcp", "vdd", z["vcp_w"], z["vcp_l"], x0 + 8 * CX, -400,
+          "denser than the cascodes: about 0.2 V of Vds")
     c.mos("MCS", "nfet", "vcp", "ng", "vss", "vss", z["sink_w"], z["sink_l"], x0 + 8 * CX, -240,
-          "one sink unit")
+          "three sink units, the mirror current", mult=3)
+    c.mos("MR4", "pfet", "vcn", "tg", "vdd", "vdd", z["ref_w"], z["ref_l"], x0 + 9 * CX, -400,
+          "half-tail copy, the mirror current", mult=z["tail_m"])
+    c.mos("MCN", "nlvt", "vcn", "vcn", "rcn", "vss", z["vcn_w"], z["vcn_l"], x0 + 9 * CX, -240,
+          "denser than the cascodes: about 0.2 V of Vds")
+    c.res("RCN", "rcn", "vss", "vss", z["rd_l"], x0 + 9 * CX + 20, -80, "replica of the NMOS mirror Rd")
+
+    # Midpoint of the pair gates for the degeneration gates
+    c.mos("MGMA", z["fol_k"], "vdd", "z", "fm", "fm", z["fol_w"], z["fol_l"], x0 + 10 * CX, -400,
+          "split follower: fm near the mean of z and vcm")
+    c.mos("MGMB", z["fol_k"], "vdd", "vcm", "fm", "fm", z["fol_w"], z["fol_l"], x0 + 11 * CX, -400,
+          "as MGMA on the vcm side")
+    c.mos("MGMS", "nfet", "fm", "ng", "vss", "vss", z["sink_w"], z["sink_l"], x0 + 10 * CX, -240,
+          "two slice sinks: followers at the slice density", mult=2 * z["sink_m"])
 
     # -------------------------------------------------------------------------
     # Slice-group switches
     # -------------------------------------------------------------------------
-    c.title("---- slice groups of 1, 2 and 4 ----", 4000, -560)
+    c.title("---- slice groups of 1, 2 and 4 ----", 4600, -560)
     for col, k in enumerate(["1", "2", "4"]):
-        x = 4000 + col * 3 * CX
+        x = 4600 + col * 3 * CX
         c.mos(f"MG{k}PU", "pfet", f"tg{k}", f"s{k}", "vdd", "vdd", z["sw_w"], z["sw_l"], x, -400,
               "off group: tail gates to vdd")
         c.mos(f"MG{k}TP", "pfet", f"tg{k}", f"s{k}b", "tg", "vdd", z["sw_w"], z["sw_l"], x + CX, -400,
@@ -161,46 +176,48 @@ def build():
         y = 200
         c.title(f"---- slice {j}, group s{g} ----", x, y - 60)
         # followers
-        c.mos(f"MGFA{j}", "nfet", "vdd", "z", f"fa{j}", f"fa{j}", z["fol_w"], z["fol_l"], x, y + 160,
+        c.mos(f"MGFA{j}", z["fol_k"], "vdd", "z", f"fa{j}", f"fa{j}", z["fol_w"], z["fol_l"], x, y + 160,
               "L 20u, bulk to source: z down one Vgs for the pair")
         c.mos(f"MGSA{j}", "nfet", f"fa{j}", f"ng{g}", "vss", "vss", z["sink_w"], z["sink_l"], x, y + 320,
               "L 20u sink, low gm", mult=z["sink_m"])
-        c.mos(f"MGFB{j}", "nfet", "vdd", "vcm", f"fb{j}", f"fb{j}", z["fol_w"], z["fol_l"], x + CX, y + 160,
+        c.mos(f"MGFB{j}", z["fol_k"], "vdd", "vcm", f"fb{j}", f"fb{j}", z["fol_w"], z["fol_l"], x + CX, y + 160,
               "same as MGFA on the vcm side")
         c.mos(f"MGSB{j}", "nfet", f"fb{j}", f"ng{g}", "vss", "vss", z["sink_w"], z["sink_l"], x + CX, y + 320,
               "same as MGSA", mult=z["sink_m"])
-        # tail, degeneration and pair
+        # split tail, replica-gated degeneration and pair
         xp = x + 2 * CX
-        c.mos(f"MGT{j}", "pfet", f"t{j}", f"tg{g}", "vdd", "vdd", z["ref_w"], z["ref_l"], xp + CX // 2, y,
-              "tail twice iota", mult=z["tail_m"])
-        c.res(f"RGSA{j}", f"t{j}", f"sa{j}", "vdd", z["rs_l"], xp + 20, y + 160,
-              "degeneration, D near 2.5, tracks the reference resistor")
-        c.res(f"RGSB{j}", f"t{j}", f"sb{j}", "vdd", z["rs_l"], xp + CX + 20, y + 160,
-              "degeneration, D near 2.5, tracks the reference resistor")
-        c.mos(f"MG1{j}", "pfet", f"da{j}", f"fa{j}", f"sa{j}", f"t{j}", z["pair_w"], z["pair_l"], xp, y + 320,
-              "pair at 8.7 nA/sq, gm R flat over temperature", nf=z["pair_nf"])
-        c.mos(f"MG2{j}", "pfet", f"db{j}", f"fb{j}", f"sb{j}", f"t{j}", z["pair_w"], z["pair_l"], xp + CX, y + 320,
-              "pair at 8.7 nA/sq, gm R flat over temperature", nf=z["pair_nf"])
-        c.cap(f"CG{j}", f"sa{j}", f"sb{j}", z["cs_w"], z["cs_w"], xp + CX // 2, y + 240,
-              "lead zero at 1/(2 pi 2Rs Cs) offsets the mirror delay")
+        c.mos(f"MGTA{j}", "pfet", f"sa{j}", f"tg{g}", "vdd", "vdd", z["ref_w"], z["ref_l"], xp, y,
+              "half tail, 4/5 of iota", mult=z["tail_m"])
+        c.mos(f"MGTB{j}", "pfet", f"sb{j}", f"tg{g}", "vdd", "vdd", z["ref_w"], z["ref_l"], xp + CX, y,
+              "half tail, 4/5 of iota", mult=z["tail_m"])
+        c.mos(f"MGDA{j}", "pfet", f"ma{j}", "fm", f"sa{j}", f"sa{j}", z["deg_w"], z["pair_l"], xp + CX // 2, y + 160,
+              "triode at the pair's Vgs: conductance tracks the current")
+        c.mos(f"MGDB{j}", "pfet", f"ma{j}", "fm", f"sb{j}", f"sb{j}", z["deg_w"], z["pair_l"], xp + CX // 2, y + 480,
+              "as MGDA")
+        c.mos(f"MG1{j}", "pfet", f"da{j}", f"fa{j}", f"sa{j}", f"sa{j}", z["pair_w"], z["pair_l"], xp, y + 320,
+              "8.7 nA/sq: gm R flat over temperature", nf=z["pair_nf"])
+        c.mos(f"MG2{j}", "pfet", f"db{j}", f"fb{j}", f"sb{j}", f"sb{j}", z["pair_w"], z["pair_l"], xp + CX, y + 320,
+              "8.7 nA/sq: gm R flat over temperature", nf=z["pair_nf"])
+        c.cap(f"CG{j}", f"sa{j}", f"sb{j}", z["cs_w"], z["cs_w"], xp + CX // 2 + 100, y + 320,
+              "lead zero offsets the mirror delay")
         # side A: low-voltage cascoded NMOS diode and two sinks
-        c.mos(f"MGKA{j}", "nlvt", f"da{j}", "vcm", f"ea{j}", "vss", z["ncas_w"], z["ncas_l"], xp, y + 480,
+        c.mos(f"MGKA{j}", "nlvt", f"da{j}", "vcn", f"ea{j}", "vss", z["ncas_w"], z["ncas_l"], xp, y + 480,
               "diode at the sinks' Vds")
         c.mos(f"MGNA{j}", nmk, f"ea{j}", f"da{j}", f"ra{j}", "vss", z["nm_w"], z["nm_l"], xp, y + 640,
-              "short, degenerated: fast, flicker divided by 1 + gm Rd")
-        c.res(f"RGNA{j}", f"ra{j}", "vss", "vss", z["rd_l"], xp + 20, y + 800, "Rd, 0.25 V drop")
+              "short lvt, degenerated: fast, little flicker")
+        c.res(f"RGNA{j}", f"ra{j}", "vss", "vss", z["rd_l"], xp + 20, y + 800, "Rd, 0.16 V drop")
         c.mos(f"MAN{j}", nmk, f"ka{j}", f"da{j}", f"rxa{j}", "vss", z["nm_w"], z["nm_l"], xp - 2 * CX, y + 640,
               "sink into xa")
         c.res(f"RAN{j}", f"rxa{j}", "vss", "vss", z["rd_l"], xp - 2 * CX + 20, y + 800, "Rd")
         c.mos(f"MBN{j}", nmk, f"kb{j}", f"da{j}", f"rxb{j}", "vss", z["nm_w"], z["nm_l"], xp - CX, y + 640,
               "sink into xb")
         c.res(f"RBN{j}", f"rxb{j}", "vss", "vss", z["rd_l"], xp - CX + 20, y + 800, "Rd")
-        c.mos(f"MAK{j}", "nlvt", "xa", "vcm", f"ka{j}", "vss", z["ncas_w"], z["ncas_l"], xp - 2 * CX, y + 480,
-              "lvt cascode on vcm")
-        c.mos(f"MBK{j}", "nlvt", "xb", "vcm", f"kb{j}", "vss", z["ncas_w"], z["ncas_l"], xp - CX, y + 480,
-              "lvt cascode on vcm")
+        c.mos(f"MAK{j}", "nlvt", "xa", "vcn", f"ka{j}", "vss", z["ncas_w"], z["ncas_l"], xp - 2 * CX, y + 480,
+              "lvt cascode")
+        c.mos(f"MBK{j}", "nlvt", "xb", "vcn", f"kb{j}", "vss", z["ncas_w"], z["ncas_l"], xp - CX, y + 480,
+              "lvt cascode")
         # side B: NMOS diode, copy, PMOS diode and two sources
-        c.mos(f"MGKB{j}", "nlvt", f"db{j}", "vcm", f"eb{j}", "vss", z["ncas_w"], z["ncas_l"], xp + CX, y + 480,
+        c.mos(f"MGKB{j}", "nlvt", f"db{j}", "vcn", f"eb{j}", "vss", z["ncas_w"], z["ncas_l"], xp + CX, y + 480,
               "as MGKA")
         c.mos(f"MGNB{j}", nmk, f"eb{j}", f"db{j}", f"rb{j}", "vss", z["nm_w"], z["nm_l"], xp + CX, y + 640,
               "as MGNA")
@@ -208,7 +225,7 @@ def build():
         c.mos(f"MGNC{j}", nmk, f"kc{j}", f"db{j}", f"rc{j}", "vss", z["nm_w"], z["nm_l"], xp + 2 * CX, y + 640,
               "copy to the PMOS mirror")
         c.res(f"RGNC{j}", f"rc{j}", "vss", "vss", z["rd_l"], xp + 2 * CX + 20, y + 800, "Rd")
-        c.mos(f"MGKC{j}", "nlvt", f"pd{j}", "vcm", f"kc{j}", "vss", z["ncas_w"], z["ncas_l"], xp + 2 * CX, y + 480,
+        c.mos(f"MGKC{j}", "nlvt", f"pd{j}", "vcn", f"kc{j}", "vss", z["ncas_w"], z["ncas_l"], xp + 2 * CX, y + 480,
               "same Vds as the sinks")
         c.mos(f"MGQD{j}", "plvt", f"pd{j}", "vcp", f"qd{j}", "vdd", z["pcas_w"], z["pcas_l"], xp + 2 * CX, y + 320,
               "diode at the sources' Vds")
