@@ -2,24 +2,24 @@
 * jorpass_core.spice : cells, capacitors and wire loads of the filter
 * =============================================================================
 * Hand-written. Included inside .subckt jorpass, or at the top level of a
-* testbench that probes the cell pins. Cell pins: vdd vss vcm iota icdp icdn p
-* n z xa xb. A conveyor with its bias pin on vss is off, and its input is left
-* open.
+* testbench that probes the cell pins. Cell pins: vdd vss vcm settle iota s1 s2
+* s4 icdp icdn p n z xa xb. A conveyor with its bias pin on vss is off, and its
+* input is left open. A slice-group pin on vdd selects its slices (1, 2 or 4).
 
 * ---------------------------------------------------------------------------
 * Bias and trim
 * ---------------------------------------------------------------------------
 xbias vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
-+     icdn1 icdp2 icdp3 icdp4 ibuf bias
++     icdn1 icdp2 icdp3 icdp4 ibuf settle bias
 
 * ---------------------------------------------------------------------------
 * CDTA cells
 * ---------------------------------------------------------------------------
-*         supplies    vcm  iota   icdp   icdn   p      n      z   xa  xb
-x1    vdd vss     vcm  iota1  vss    icdn1  p1_nc  n1     z1  p2  n1  cdta
-x2    vdd vss     vcm  iota2  icdp2  vss    p2     n2_nc  z2  p3  n1  cdta
-x3    vdd vss     vcm  iota3  icdp3  vss    p3     n3_nc  z3  p4  n1  cdta
-x4    vdd vss     vcm  iota4  icdp4  vss    p4     n4_nc  z4  n1  n1  cdta
+*     supplies vcm settle iota   s1  s2  s4  icdp   icdn   p      n      z   xa  xb
+x1    vdd vss  vcm settle iota1  vdd vdd vdd vss    icdn1  p1_nc  n1     z1  p2  n1  cdta
+x2    vdd vss  vcm settle iota2  vdd vdd vdd icdp2  vss    p2     n2_nc  z2  p3  n1  cdta
+x3    vdd vss  vcm settle iota3  vdd vss vdd icdp3  vss    p3     n3_nc  z3  p4  n1  cdta
+x4    vdd vss  vcm settle iota4  vdd vss vss icdp4  vss    p4     n4_nc  z4  n1  n1  cdta
 
 * ---------------------------------------------------------------------------
 * Output buffer

@@ -25,9 +25,9 @@ SIZE = {
     "tail_m": 4,
     # pair and degeneration
     "pair_w": 30, "pair_l": 0.5, "pair_nf": 2,
-    "deg_w": 12, "cs_w": 8,
+    "deg_w": 5.6, "cs_w": 8,
     # pair-gate followers and their sinks
-    "fol_w": 8, "fol_l": 20, "fol_k": "nlvt",
+    "fol_w": 8, "fol_l": 20, "fol_k": "nlvt", "mid_w": 5.5,
     "sink_w": 1, "sink_l": 20, "sink_m": 8,
     "nref_m": 4,
     # output mirrors
@@ -44,7 +44,7 @@ SIZE = {
     # bias-line filters
     "pr_w": 0.5, "pr_l": 20,
     "cap_w": 20, "cap_l": 20, "cap_m": 2,
-    "sw_w": 1, "sw_l": 0.15,
+    "sw_w": 1, "sw_l": 0.15, "gsw_w": 0.5, "gsw_l": 2,
 }
 
 MODEL = {
@@ -139,9 +139,9 @@ def build():
     c.res("RCN", "rcn", "vss", "vss", z["rd_l"], x0 + 9 * CX + 20, -80, "replica of the NMOS mirror Rd")
 
     # Midpoint of the pair gates for the degeneration gates
-    c.mos("MGMA", z["fol_k"], "vdd", "z", "fm", "fm", z["fol_w"], z["fol_l"], x0 + 10 * CX, -400,
+    c.mos("MGMA", z["fol_k"], "vdd", "z", "fm", "fm", z["mid_w"], z["fol_l"], x0 + 10 * CX, -400,
           "split follower: fm near the mean of z and vcm")
-    c.mos("MGMB", z["fol_k"], "vdd", "vcm", "fm", "fm", z["fol_w"], z["fol_l"], x0 + 11 * CX, -400,
+    c.mos("MGMB", z["fol_k"], "vdd", "vcm", "fm", "fm", z["mid_w"], z["fol_l"], x0 + 11 * CX, -400,
           "as MGMA on the vcm side")
     c.mos("MGMS", "nfet", "fm", "ng", "vss", "vss", z["sink_w"], z["sink_l"], x0 + 10 * CX, -240,
           "two slice sinks: followers at the slice density", mult=2 * z["sink_m"])
@@ -152,18 +152,18 @@ def build():
     c.title("---- slice groups of 1, 2 and 4 ----", 4600, -560)
     for col, k in enumerate(["1", "2", "4"]):
         x = 4600 + col * 3 * CX
-        c.mos(f"MG{k}PU", "pfet", f"tg{k}", f"s{k}", "vdd", "vdd", z["sw_w"], z["sw_l"], x, -400,
-              "off group: tail gates to vdd")
-        c.mos(f"MG{k}TP", "pfet", f"tg{k}", f"s{k}b", "tg", "vdd", z["sw_w"], z["sw_l"], x + CX, -400,
+        c.mos(f"MG{k}PU", "pfet", f"tg{k}", f"s{k}", "vdd", "vdd", z["gsw_w"], z["gsw_l"], x, -400,
+              "L 2u: its leakage at ff_hot shifts tg")
+        c.mos(f"MG{k}TP", "pfet", f"tg{k}", f"s{k}b", "tg", "vdd", z["gsw_w"], z["gsw_l"], x + CX, -400,
               "tail line pass gate")
-        c.mos(f"MG{k}TN", "nfet", f"tg{k}", f"s{k}", "tg", "vss", z["sw_w"], z["sw_l"], x + CX, -240,
+        c.mos(f"MG{k}TN", "nfet", f"tg{k}", f"s{k}", "tg", "vss", z["gsw_w"], z["gsw_l"], x + CX, -240,
               "tail line pass gate")
-        c.mos(f"MG{k}NP", "pfet", f"ng{k}", f"s{k}b", "ng", "vdd", z["sw_w"], z["sw_l"], x + 2 * CX, -400,
+        c.mos(f"MG{k}NP", "pfet", f"ng{k}", f"s{k}b", "ng", "vdd", z["gsw_w"], z["gsw_l"], x + 2 * CX, -400,
               "sink line pass gate")
-        c.mos(f"MG{k}NN", "nfet", f"ng{k}", f"s{k}", "ng", "vss", z["sw_w"], z["sw_l"], x + 2 * CX, -240,
+        c.mos(f"MG{k}NN", "nfet", f"ng{k}", f"s{k}", "ng", "vss", z["gsw_w"], z["gsw_l"], x + 2 * CX, -240,
               "sink line pass gate")
-        c.mos(f"MG{k}PD", "nfet", f"ng{k}", f"s{k}b", "vss", "vss", z["sw_w"], z["sw_l"], x + 2 * CX, -80,
-              "off group: sink gates to vss")
+        c.mos(f"MG{k}PD", "nfet", f"ng{k}", f"s{k}b", "vss", "vss", z["gsw_w"], z["gsw_l"], x + 2 * CX, -80,
+              "L 2u: its leakage at ff_hot shifts ng")
 
     # -------------------------------------------------------------------------
     # Seven unit slices
