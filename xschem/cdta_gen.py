@@ -25,7 +25,7 @@ SIZE = {
     "tail_m": 4,
     # pair and degeneration
     "pair_w": 30, "pair_l": 0.5, "pair_nf": 2,
-    "deg_w": 5.6, "cs_w": 8,
+    "deg_w": 5.6, "cs_w": 7,
     # pair-gate followers and their sinks
     "fol_w": 8, "fol_l": 20, "fol_k": "nlvt", "mid_w": 5.5,
     "sink_w": 1, "sink_l": 20, "sink_m": 8,
@@ -33,8 +33,8 @@ SIZE = {
     # output mirrors
     "nm_w": 2, "nm_l": 1, "rd_l": 320, "nm_lvt": 1,
     "pm_w": 0.42, "pm_l": 1, "rp_l": 320,
-    "ncas_w": 24, "ncas_l": 0.5, "pcas_w": 4, "pcas_l": 1,
-    "vcp_w": 0.42, "vcp_l": 4, "vcn_w": 0.5, "vcn_l": 2,
+    "ncas_w": 2, "ncas_l": 0.5, "pcas_w": 2, "pcas_l": 0.5,
+    "vcp_w": 0.42, "vcp_l": 2, "vcn_w": 0.5, "vcn_l": 16,
     # conveyors
     "cdio_w": 1.5, "cdio_l": 20, "cd_m": 3,
     "shunt_w": 6, "shunt_l": 4,
