@@ -30,10 +30,10 @@ xbuffer vdd vss ibuf z1 out buffer
 * Capacitors
 * ---------------------------------------------------------------------------
 * C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 16 pF,
-* with Cp = 0.26 pF the fixed capacitance on z1 (cell 1 z pin 0.18, buffer
-* input 0.03, wiring 0.05). Top plate first, so the bottom plates are on in
-* and vss and never load z1.
-xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=88.56  L=88.56 
+* with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13 between
+* 100 and 300 kHz, buffer input 0.03, wiring 0.05). Top plate first, so the
+* bottom plates are on in and vss and never load z1.
+xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=88.71  L=88.71 
 xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=126.34 L=126.34
 xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=139.49 L=139.49
 xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=124.75 L=124.75
