@@ -109,7 +109,7 @@ def build():
     c.mos("MRS1N", "nfet", "tg", "settle", "iota", "vss", z["sw_w"], z["sw_l"], x0 + 2 * CX, -240,
           "bypass while settle is high")
     c.mos("MRC1", "pfet", "vdd", "tg", "vdd", "vdd", z["cap_w"], z["cap_l"], x0 + 3 * CX, -400,
-          mult=z["cap_m"], note="6.7 pF gate: with the pseudo-resistor, R C^2 near 20 Mohm pF^2")
+          mult=z["cap_m"], note="6.7 pF gate: R C^2 near 20 Mohm pF^2")
 
     # NMOS reference for the follower sinks and the cascode bias
     c.mos("MR2", "pfet", "nr", "tg", "vdd", "vdd", z["ref_w"], z["ref_l"], x0 + 4 * CX, -400,
@@ -123,7 +123,7 @@ def build():
     c.mos("MRS2N", "nfet", "ng", "settle", "nr", "vss", z["sw_w"], z["sw_l"], x0 + 6 * CX, -240,
           "bypass while settle is high")
     c.mos("MRC2", "nfet", "vss", "ng", "vss", "vss", z["cap_w"], z["cap_l"], x0 + 7 * CX, -240,
-          mult=z["cap_m"], note="6.7 pF gate: with the pseudo-resistor, R C^2 near 20 Mohm pF^2")
+          mult=z["cap_m"], note="6.7 pF gate: R C^2 near 20 Mohm pF^2")
 
     # Cascode gate lines: replicas of the degenerated mirrors, so the mirror
     # devices keep their Vds at every corner
@@ -140,7 +140,7 @@ def build():
 
     # Midpoint of the pair gates for the degeneration gates
     c.mos("MGMA", z["fol_k"], "vdd", "z", "fm", "fm", z["mid_w"], z["fol_l"], x0 + 10 * CX, -400,
-          "split follower: fm near the mean of z and vcm")
+          "split follower, denser than MGFA: fm a PTAT step below the pair gates")
     c.mos("MGMB", z["fol_k"], "vdd", "vcm", "fm", "fm", z["mid_w"], z["fol_l"], x0 + 11 * CX, -400,
           "as MGMA on the vcm side")
     c.mos("MGMS", "nfet", "fm", "ng", "vss", "vss", z["sink_w"], z["sink_l"], x0 + 10 * CX, -240,
