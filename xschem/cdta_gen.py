@@ -198,7 +198,7 @@ def build():
               "8.7 nA/sq: gm R flat over temperature", nf=z["pair_nf"])
         c.mos(f"MG2{j}", "pfet", f"db{j}", f"fb{j}", f"sb{j}", f"sb{j}", z["pair_w"], z["pair_l"], xp + CX, y + 320,
               "8.7 nA/sq: gm R flat over temperature", nf=z["pair_nf"])
-        c.cap(f"CG{j}", f"sa{j}", f"sb{j}", z["cs_w"], z["cs_w"], xp + CX // 2 + 100, y + 320,
+        c.cap(f"CG{j}", f"sa{j}", f"sb{j}", z["cs_w"], z["cs_w"], xp + CX // 2, y + 320,
               "lead zero offsets the mirror delay")
         # side A: low-voltage cascoded NMOS diode and two sinks
         c.mos(f"MGKA{j}", "nlvt", f"da{j}", "vcn", f"ea{j}", "vss", z["ncas_w"], z["ncas_l"], xp, y + 480,
