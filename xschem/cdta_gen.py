@@ -42,8 +42,8 @@ SIZE = {
     "lsh_w": 10, "lsh_l": 1,
     "inv_w": 2, "inv_l": 1, "rinv_l": 75,
     # bias-line filters
-    "pr_w": 0.5, "pr_l": 20,
-    "cap_w": 20, "cap_l": 20, "cap_m": 2,
+    "pr_w": 1, "pr_l": 20,
+    "cap_w": 20, "cap_l": 20, "cap_m": 3,
     "sw_w": 1, "sw_l": 0.15, "gsw_w": 0.5, "gsw_l": 2,
 }
 
@@ -103,13 +103,13 @@ def build():
     c.mos("MR1", "pfet", "iota", "iota", "vdd", "vdd", z["ref_w"], z["ref_l"], x0, -400,
           "tail unit diode, same unit as every tail", mult=z["ref_m"])
     c.mos("MRF1", "nfet", "tg", "vdd", "iota", "vss", z["pr_w"], z["pr_l"], x0 + CX, -240,
-          "long triode NMOS, 0.2 to 0.5 Mohm")
+          "long triode NMOS, 0.1 to 0.3 Mohm")
     c.mos("MRS1P", "pfet", "tg", "settleb", "iota", "vdd", z["sw_w"], z["sw_l"], x0 + 2 * CX, -400,
           "bypass while settle is high")
     c.mos("MRS1N", "nfet", "tg", "settle", "iota", "vss", z["sw_w"], z["sw_l"], x0 + 2 * CX, -240,
           "bypass while settle is high")
     c.mos("MRC1", "pfet", "vdd", "tg", "vdd", "vdd", z["cap_w"], z["cap_l"], x0 + 3 * CX, -400,
-          mult=z["cap_m"], note="6.7 pF gate: R C^2 near 20 Mohm pF^2")
+          mult=z["cap_m"], note="10 pF gate: R C^2 near 28 Mohm pF^2")
 
     # NMOS reference for the follower sinks and the cascode bias
     c.mos("MR2", "pfet", "nr", "tg", "vdd", "vdd", z["ref_w"], z["ref_l"], x0 + 4 * CX, -400,
@@ -117,13 +117,13 @@ def build():
     c.mos("MR3", "nfet", "nr", "nr", "vss", "vss", z["sink_w"], z["sink_l"], x0 + 4 * CX, -240,
           "L 20u: sink noise reaches the pair gates", mult=z["nref_m"])
     c.mos("MRF2", "nfet", "ng", "vdd", "nr", "vss", z["pr_w"], z["pr_l"], x0 + 5 * CX, -240,
-          "long triode NMOS, 0.2 to 0.5 Mohm")
+          "long triode NMOS, 0.1 to 0.3 Mohm")
     c.mos("MRS2P", "pfet", "ng", "settleb", "nr", "vdd", z["sw_w"], z["sw_l"], x0 + 6 * CX, -400,
           "bypass while settle is high")
     c.mos("MRS2N", "nfet", "ng", "settle", "nr", "vss", z["sw_w"], z["sw_l"], x0 + 6 * CX, -240,
           "bypass while settle is high")
     c.mos("MRC2", "nfet", "vss", "ng", "vss", "vss", z["cap_w"], z["cap_l"], x0 + 7 * CX, -240,
-          mult=z["cap_m"], note="6.7 pF gate: R C^2 near 20 Mohm pF^2")
+          mult=z["cap_m"], note="10 pF gate: R C^2 near 28 Mohm pF^2")
 
     # Cascode gate lines: replicas of the degenerated mirrors, so the mirror
     # devices keep their Vds at every corner
@@ -253,13 +253,13 @@ def build():
         c.mos(f"M{side}5", "nfet", f"icd{k}", f"icd{k}", "vss", "vss", z["cdio_w"], z["cdio_l"], x, -240,
               "pin diode, 1 uA")
         c.mos(f"M{side}F", "nfet", f"cb{k}", "vdd", f"icd{k}", "vss", z["pr_w"], z["pr_l"], x + CX, -240,
-              "long triode NMOS, 0.2 to 0.5 Mohm")
+              "long triode NMOS, 0.1 to 0.3 Mohm")
         c.mos(f"M{side}SP", "pfet", f"cb{k}", "settleb", f"icd{k}", "vdd", z["sw_w"], z["sw_l"], x + 2 * CX, -400,
               "bypass while settle is high")
         c.mos(f"M{side}SN", "nfet", f"cb{k}", "settle", f"icd{k}", "vss", z["sw_w"], z["sw_l"], x + 2 * CX, -240,
               "bypass while settle is high")
         c.mos(f"M{side}C", "nfet", "vss", f"cb{k}", "vss", "vss", z["cap_w"], z["cap_l"], x + 3 * CX, -240,
-              mult=z["cap_m"], note="6.7 pF gate: R C^2 near 20 Mohm pF^2")
+              mult=z["cap_m"], note="10 pF gate: R C^2 near 28 Mohm pF^2")
         # flipped voltage follower
         c.mos(f"M{side}9", "nfet", f"v{k}", "vcm", f"g{k}", "vss", z["lsh_w"], z["lsh_l"], x, 200,
               "level shift by one NMOS Vgs")
