@@ -40,7 +40,7 @@ SIZE = {
     "shunt_w": 6, "shunt_l": 4,
     "cfol_w": 4, "cfol_l": 1,
     "lsh_w": 10, "lsh_l": 1,
-    "inv_w": 2, "inv_l": 1, "rinv_l": 75,
+    "inv_w": 2, "inv_l": 1, "rinv_l": 40,
     # bias-line filters
     "pr_w": 1, "pr_l": 20,
     "cap_w": 20, "cap_l": 20, "cap_m": 3,
@@ -290,7 +290,7 @@ def build():
           "low-voltage cascode: diode at the output's Vds")
     c.mos("MP12", "nlvt", "kd", "dp", "rp12", "vss", z["inv_w"], z["inv_l"], x + 3 * CX, 360,
           "short and degenerated: fast inverting mirror")
-    c.res("RP12", "rp12", "vss", "vss", z["rinv_l"], x + 3 * CX + 20, 520, "Rd, 0.2 V drop")
+    c.res("RP12", "rp12", "vss", "vss", z["rinv_l"], x + 3 * CX + 20, 520, "Rd, 0.1 V: MP13 stays saturated at ss_cold")
     c.mos("MP13", "nlvt", "kp", "dp", "rp13", "vss", z["inv_w"], z["inv_l"], x + 4 * CX, 360, "inverted copy")
     c.res("RP13", "rp13", "vss", "vss", z["rinv_l"], x + 4 * CX + 20, 520, "Rd")
     c.mos("MP14", "nlvt", "z", "vcm", "kp", "vss", 20, 1, x + 4 * CX, 200, "lvt cascode")
