@@ -39,6 +39,35 @@ xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=139.49 L=139.49
 xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=124.75 L=124.75
 
 * ---------------------------------------------------------------------------
+* z node hold
+* ---------------------------------------------------------------------------
+* While settle is high (en low, and the first microseconds after en rises)
+* every z node is held at vcm through a transmission gate. Without it the
+* nodes drift while the filter is off, and after an enable z2 to z4 slew
+* back one after another through the x outputs, which takes over 40 us.
+* L 0.5 um keeps the off leakage well under the offset budget at ff_hot.
+xhinvp  settleb  settle   vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhinvn  settleb  settle   vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1n    z1       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1p    z1       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh2n    z2       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh2p    z2       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh3n    z3       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh3p    z3       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh4n    z4       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh4p    z4       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 cw_z1  z1  vss 50f
