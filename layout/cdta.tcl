@@ -278,14 +278,27 @@ proc plan_row {index row} {
     set places {}
     set wells {}
     set depth 110
+    set nwell [expr {$kind eq "n"}]
     foreach segment [lrange $row 1 end] {
+        if {[lindex $segment 0] eq "@"} {
+            set x [expr {max($x, round(200 * [lindex $segment 1]))}]
+            continue
+        }
         set body [lindex $segment 0]
+        set segkind $kind
+        regexp {^([np]):(.*)$} $body -> segkind body
+        if {$segkind eq "n"} { set nwell 1 }
         set left $x
         set x [expr {$x + $TAP_MARGIN}]
         set previous ""
         lappend up [list [expr {$left + 60}] $body tap]
         lappend down [list [expr {$left + 60}] $body tap]
         foreach item [lrange $segment 1 end] {
+            if {[lindex $item 0] eq "@"} {
+                set x [expr {max($x, round(200 * [lindex $item 1]))}]
+                set previous ""
+                continue
+            }
             set instance [lindex $item 0]
             set name [lindex $item 1]
             set nets [lrange $item 2 end]
@@ -314,7 +327,7 @@ proc plan_row {index row} {
             set x [expr {$x + $bx2 - $bx1 + $DEVICE_GAP}]
         }
         set x [expr {$x - $DEVICE_GAP + $TAP_MARGIN}]
-        lappend wells [list $left $x $body]
+        lappend wells [list $left $x $body $segkind]
         set x [expr {$x + ($kind eq "i" ? 2 * $POCKET_GAP + 100 : $SEGMENT_GAP)}]
     }
     set width [expr {$x - ($kind eq "i" ? 2 * $POCKET_GAP + 100 : $SEGMENT_GAP)}]
@@ -324,6 +337,7 @@ proc plan_row {index row} {
         set width [expr {$width + $POCKET_GAP + $DNW_MARGIN}]
     }
     set ROW($index,kind)   $kind
+    set ROW($index,nwell)  $nwell
     set ROW($index,places) $places
     set ROW($index,up)     $up
     set ROW($index,down)   $down
@@ -390,6 +404,7 @@ proc draw_cell {cell rows ports} {
     }
     set ROW(-1,up) {}
     set ROW(-1,kind) none
+    set ROW(-1,nwell) 0
     set ROW($count,down) {}
     set width 0
     for {set r 0} {$r < $count} {incr r} { set width [expr {max($width, $ROW($r,width))}] }
@@ -462,7 +477,7 @@ proc draw_cell {cell rows ports} {
 
         # A deep n-well keeps 4.5 um from any other n-well
         set kind $ROW($c,kind)
-        if {($kind eq "i" && $ROW($below,kind) eq "n") || ($kind eq "n" && $ROW($below,kind) eq "i")} {
+        if {($kind eq "i" && $ROW($below,nwell)) || ($ROW($c,nwell) && $ROW($below,kind) eq "i")} {
             set y [expr {$y + 900}]
         }
         if {$kind eq "i"} { set y [expr {$y + $DNW_MARGIN + $POCKET_GAP}] }
@@ -515,8 +530,8 @@ proc draw_cell {cell rows ports} {
             set y [expr {$dy2 + 80 + 200}]
         }
         foreach well $ROW($c,wells) {
-            lassign $well x1 x2 body
-            if {$kind eq "n"} {
+            lassign $well x1 x2 body segkind
+            if {$segkind eq "n"} {
                 rect nwell $x1 $bottom $x2 [expr {$tapy + $TAP_HEIGHT + 40}]
                 tap n [expr {$x1 + 40}] [expr {$x2 - 40}] $tapy
                 tap n [expr {$x1 + 40}] [expr {$x2 - 40}] $bottomtap
@@ -639,16 +654,26 @@ master invertstrip sky130_fd_pr__res_high_po_0p35 l [snake_length $INVERT_L $INV
 # -----------------------------------------------------------------------------
 # Rows, bottom first
 # -----------------------------------------------------------------------------
-# Slice j belongs to group s1, s2 or s4, whose switched tail and sink lines
-# are tg1, tg2, tg4 and ng1, ng2, ng4.
+# Slice j is drawn in its own column of every slice row, so that its local
+# nets stay short; the shared bias, switch and conveyor devices follow the
+# seventh column. Slice j belongs to group s1, s2 or s4, whose switched tail
+# and sink lines are tg1, tg2, tg4 and ng1, ng2, ng4.
 
-set GROUP {0 1 2 2 4 4 4 4}
-set SLICES {1 2 3 4 5 6 7}
+set GROUP   {0 1 2 2 4 4 4 4}
+set SLICES  {1 2 3 4 5 6 7}
+set COLUMN0 16
+set COLUMNW 48
 
-proc source_resistors {j} {
-    fingers "d X B N C Y d" [list d [list RDN$j sourcestrip vss vss] \
-        X [list RXA$j source vss rxa$j] B [list RNB$j source vss rb$j] N [list RNA$j source vss ra$j] \
-        C [list RNC$j source vss rc$j] Y [list RXB$j source vss rxb$j]]
+proc at {j} { list @ [expr {$::COLUMN0 + ($j - 1) * $::COLUMNW}] }
+
+proc source_resistors_a {j} {
+    fingers "d X N Y d" [list d [list RDA$j sourcestrip vss vss] \
+        X [list RXA$j source vss rxa$j] N [list RNA$j source vss ra$j] Y [list RXB$j source vss rxb$j]]
+}
+
+proc source_resistors_b {j} {
+    fingers "d B C d" [list d [list RDB$j sourcestrip vss vss] \
+        B [list RNB$j source vss rb$j] C [list RNC$j source vss rc$j]]
 }
 
 proc nmos_mirror {j} {
@@ -700,50 +725,48 @@ set run {1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7}
 set tails [list d {DT tail vdd vdd vdd} R {MR1 tail iota iota vdd} Q {MR2 tail nr tg vdd}]
 foreach j $SLICES { lappend tails $j [list MT$j tail t$j tg[lindex $GROUP $j] vdd] }
 set tailrow1 [fingers [concat d R Q $run Q R d] $tails]
-set tailrow2 [fingers [concat d R Q R [lreverse $run] R Q Q d] $tails]
-foreach item $tailrow2 { lset item 0 [lindex $item 0]b; lappend tailrow2b $item }
-
-# Follower sinks with the NMOS reference diode MR3 (R) and MCS (C)
-set sinkrow1 [list vss {DS1 sink vss vss vss} {MR3_1 sink nr nr vss} {MR3_2 sink nr nr vss}]
-foreach j {1 2 3 4} { set sinkrow1 [concat $sinkrow1 [sinks $j]] }
-lappend sinkrow1 {MR3_3 sink nr nr vss} {DS2 sink vss vss vss}
-set sinkrow2 [list vss {DS3 sink vss vss vss} {MR3_4 sink nr nr vss} {MCS sink vcp ng vss}]
-foreach j {5 6 7} { set sinkrow2 [concat $sinkrow2 [sinks $j]] }
-lappend sinkrow2 {DS4 sink vss vss vss}
+set tailrow2 {}
+foreach item [fingers [concat d R Q R [lreverse $run] R Q Q d] $tails] {
+    lset item 0 [lindex $item 0]b
+    lappend tailrow2 $item
+}
 
 # Conveyor current units, MN6 and MN7 (MP6 and MP15) on one centroid
-set nunits [concat vss [fingers "d A B P B d A Q A B d" {d {DN unit vss vss vss} \
-    A {MN6 unit an cbn vss} B {MN7 unit kn cbn vss} P {MN5 unit icdn icdn vss} Q {MN10 unit gn cbn vss}}]]
-set punits [concat vss [fingers "d A B P B d A Q A B d" {d {DPU unit vss vss vss} \
-    A {MP6 unit ap cbp vss} B {MP15 unit pb cbp vss} P {MP5 unit icdp icdp vss} Q {MP10 unit gp cbp vss}}]]
-set filters {vss {MRF1 filter tg vdd iota} {MRF2 filter ng vdd nr} {MNF filter cbn vdd icdn} {MPF filter cbp vdd icdp}}
+set nunits [fingers "d A B P B d A Q A B d" {d {DN unit vss vss vss} \
+    A {MN6 unit an cbn vss} B {MN7 unit kn cbn vss} P {MN5 unit icdn icdn vss} Q {MN10 unit gn cbn vss}}]
+set punits [fingers "d A B P B d A Q A B d" {d {DPU unit vss vss vss} \
+    A {MP6 unit ap cbp vss} B {MP15 unit pb cbp vss} P {MP5 unit icdp icdp vss} Q {MP10 unit gp cbp vss}}]
 
 set rows {}
 
-# Source resistors of the NMOS mirrors
-foreach pair {{1 2} {3 4} {5 6} {7}} {
-    set items {}
-    foreach j $pair { set items [concat $items [source_resistors $j]] }
-    if {$pair eq "7"} {
-        set items [concat $items [fingers "d A B d" {d {RDI invertstrip vss vss} \
-            A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
-    }
-    lappend rows [list p [concat vss $items]]
-}
+# Source resistors of the NMOS mirrors, side A then side B
+set items {}
+foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_a $j]] }
+lappend rows [list p [concat vss $items]]
+set items {}
+foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_b $j]] }
+set items [concat $items [list [at 8]] [fingers "d A B d" {d {RDI invertstrip vss vss} \
+    A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
+lappend rows [list p [concat vss $items]]
 
 # NMOS mirrors, the inverting mirror and the conveyor output cascodes
 set items {}
-foreach j $SLICES { set items [concat $items [nmos_mirror $j]] }
-set items [concat $items [fingers "d A B B A d" {d {DI invn vss vss vss} \
+foreach j $SLICES { set items [concat $items [list [at $j]] [nmos_mirror $j]] }
+set items [concat $items [list [at 8]] [fingers "d A B B A d" {d {DI invn vss vss vss} \
     A {MP12 invn kd dp rp12} B {MP13 invn kp dp rp13}}]]
 lappend items {MP19 outcasn dp vcm kd} {MP14 outcasn z vcm kp} {MN8 outcasn z vcm kn} \
     {MN9 shift vn vcm gn} {MP9 shift vp vcm gp}
 lappend rows [list p [concat vss $items]]
 
-# Slice cascodes and the NMOS switches
+# Slice cascodes
 set items {}
-foreach j $SLICES { set items [concat $items [cascodes $j]] }
-lappend items {MRS1N switchn tg settle iota} {MRS2N switchn ng settle nr} \
+foreach j $SLICES { set items [concat $items [list [at $j]] [cascodes $j]] }
+lappend rows [list p [concat vss $items]]
+
+# Lead capacitors, the NMOS switches and the inverters
+set items {}
+foreach j $SLICES { lappend items [at $j] [list CS$j lead sa$j sb$j] }
+lappend items [at 8] {MRS1N switchn tg settle iota} {MRS2N switchn ng settle nr} \
     {MNSN switchn cbn settle icdn} {MPSN switchn cbp settle icdp}
 foreach k {1 2 4} {
     lappend items [list MG${k}TN switchn tg$k s$k tg] [list MG${k}NN switchn ng$k s$k ng] \
@@ -754,50 +777,49 @@ foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
 }
 lappend rows [list p [concat vss $items]]
 
-# Lead capacitors and the filter gate capacitors
-set items {}
-foreach j $SLICES { lappend items [list CS$j lead sa$j sb$j] }
-lappend items {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} \
-    {MNC_1 gatecapn vss cbn vss} {MNC_2 gatecapn vss cbn vss} \
-    {MPC_1 gatecapn vss cbp vss} {MPC_2 gatecapn vss cbp vss}
-lappend rows [list p [concat vss $items]]
-
 # Pairs, each in the n-well of its tail, and the conveyor input followers
 set segments {}
-foreach j $SLICES { lappend segments [pair $j] }
-lappend segments {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}}
+foreach j $SLICES { lappend segments [at $j] [pair $j] }
+lappend segments [at 8] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}}
 lappend rows [concat n $segments]
 
-# Degeneration resistors and the tail line's gate capacitor
+# Degeneration resistors, the conveyor shunts and the output cascodes
 set items {}
-foreach j $SLICES { set items [concat $items [degeneration $j]] }
-lappend items {MRC1_1 gatecapp vdd tg vdd} {MRC1_2 gatecapp vdd tg vdd}
+foreach j $SLICES { set items [concat $items [list [at $j]] [degeneration $j]] }
+set items [concat $items [list [at 8]] \
+    [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt n an vdd} B {MN3 shunt cn an vdd}}] \
+    [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
+        A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}]]
+lappend items {MN4 outcasp z vn cn} {MP18 outcasp z vp kq} {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}
 lappend rows [list n [concat vdd $items]]
 
-# Tail array
-lappend rows [list n [concat vdd $tailrow1]]
-lappend rows [list n [concat vdd $tailrow2b [list {MCP tail vcp vcp vdd} {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}]]]
+# Tail array, with the filter gate capacitors beside it
+lappend rows [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd}]] \
+    {p:vss {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} {MNC_1 gatecapn vss cbn vss}}]
+lappend rows [list n [concat vdd $tailrow2 [list {MCP tail vcp vcp vdd} {MRC1_2 gatecapp vdd tg vdd}]] \
+    {p:vss {MNC_2 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} {MPC_2 gatecapn vss cbp vss}}]
 
 # Followers, each in its own p-well tied to its source
 set segments [list {vss {DF1 follow vss vss vss}}]
 foreach j $SLICES {
-    lappend segments [list fa$j [list MFA$j follow vdd z fa$j]] [list fb$j [list MFB$j follow vdd vcm fb$j]]
+    lappend segments [at $j] [list fa$j [list MFA$j follow vdd z fa$j]] [list fb$j [list MFB$j follow vdd vcm fb$j]]
 }
 lappend segments {vss {DF2 follow vss vss vss}}
 lappend rows [concat i $segments]
 
-# Follower sinks and conveyor current units
-lappend rows [list p $sinkrow1 $nunits]
-lappend rows [list p $sinkrow2 $punits $filters]
+# Follower sinks with the NMOS reference diode MR3 and MCS, then the
+# conveyor current units and the filter resistors
+set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss} {MR3_2 sink nr nr vss}]
+foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j]] }
+set items [concat $items [list [at 8] {MR3_3 sink nr nr vss} {MR3_4 sink nr nr vss} {MCS sink vcp ng vss} \
+    {DS2 sink vss vss vss}] $nunits $punits \
+    [list {MRF1 filter tg vdd iota} {MRF2 filter ng vdd nr} {MNF filter cbn vdd icdn} {MPF filter cbp vdd icdp}]]
+lappend rows [list p [concat vss $items]]
 
-# PMOS mirrors, conveyor shunts and the PMOS switches
+# PMOS mirrors and the PMOS switches
 set items {}
-foreach j $SLICES { set items [concat $items [pmos_mirror $j]] }
-set items [concat $items [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt n an vdd} B {MN3 shunt cn an vdd}}]]
-set items [concat $items [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
-    A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}]]
-lappend items {MN4 outcasp z vn cn} {MP18 outcasp z vp kq} \
-    {MRS1P switchp tg settleb iota} {MRS2P switchp ng settleb nr} \
+foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_mirror $j]] }
+lappend items [at 8] {MRS1P switchp tg settleb iota} {MRS2P switchp ng settleb nr} \
     {MNSP switchp cbn settleb icdn} {MPSP switchp cbp settleb icdp}
 foreach k {1 2 4} {
     lappend items [list MG${k}PU switchp tg$k s$k vdd] [list MG${k}TP switchp tg$k s${k}b tg] \
@@ -809,11 +831,9 @@ foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
 lappend rows [list n [concat vdd $items]]
 
 # Source resistors of the PMOS mirrors
-foreach group {{1 2 3 4} {5 6 7}} {
-    set items {}
-    foreach j $group { set items [concat $items [pmos_resistors $j]] }
-    lappend rows [list n [concat vdd $items]]
-}
+set items {}
+foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_resistors $j]] }
+lappend rows [list n [concat vdd $items]]
 
 # -----------------------------------------------------------------------------
 # Cell
