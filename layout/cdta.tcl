@@ -668,54 +668,54 @@ proc at {j} { list @ [expr {$::COLUMN0 + ($j - 1) * $::COLUMNW}] }
 
 proc source_resistors_a {j} {
     fingers "d X N Y d" [list d [list RDA$j sourcestrip vss vss] \
-        X [list RXA$j source vss rxa$j] N [list RNA$j source vss ra$j] Y [list RXB$j source vss rxb$j]]
+        X [list RAN$j source vss rxa$j] N [list RGNA$j source vss ra$j] Y [list RBN$j source vss rxb$j]]
 }
 
 proc source_resistors_b {j} {
     fingers "d B C d" [list d [list RDB$j sourcestrip vss vss] \
-        B [list RNB$j source vss rb$j] C [list RNC$j source vss rc$j]]
+        B [list RGNB$j source vss rb$j] C [list RGNC$j source vss rc$j]]
 }
 
 proc nmos_mirror {j} {
     fingers "d X B N C Y d" [list d [list DM$j mirror vss vss vss] \
-        X [list MXA$j mirror ka$j da$j rxa$j] B [list MNB$j mirror eb$j db$j rb$j] \
-        N [list MNA$j mirror ea$j da$j ra$j]  C [list MNC$j mirror kc$j db$j rc$j] \
-        Y [list MXB$j mirror kb$j da$j rxb$j]]
+        X [list MAN$j mirror ka$j da$j rxa$j] B [list MGNB$j mirror eb$j db$j rb$j] \
+        N [list MGNA$j mirror ea$j da$j ra$j]  C [list MGNC$j mirror kc$j db$j rc$j] \
+        Y [list MBN$j mirror kb$j da$j rxb$j]]
 }
 
 proc cascodes {j} {
-    list [list MKDA$j cascode da$j vcm ea$j] [list MKA$j cascode xa vcm ka$j] \
-         [list MKB$j cascode xb vcm kb$j] [list MKDB$j cascode db$j vcm eb$j] \
-         [list MKC$j cascode pd$j vcm kc$j]
+    list [list MGKA$j cascode da$j vcm ea$j] [list MAK$j cascode xa vcm ka$j] \
+         [list MBK$j cascode xb vcm kb$j] [list MGKB$j cascode db$j vcm eb$j] \
+         [list MGKC$j cascode pd$j vcm kc$j]
 }
 
 proc pair {j} {
     concat [list t$j] [fingers "d A B B A A B B A d" [list d [list DP$j pair t$j t$j t$j] \
-        A [list M1$j pair da$j fa$j sa$j] B [list M2$j pair db$j fb$j sb$j]]]
+        A [list MG1$j pair da$j fa$j sa$j] B [list MG2$j pair db$j fb$j sb$j]]]
 }
 
 proc degeneration {j} {
     fingers "d A B d" [list d [list RDS$j degenstrip vdd vdd] \
-        A [list RSA$j degen sa$j t$j] B [list RSB$j degen sb$j t$j]]
+        A [list RGSA$j degen sa$j t$j] B [list RGSB$j degen sb$j t$j]]
 }
 
 proc sinks {j} {
     set g [lindex $::GROUP $j]
     fingers "A B A B B A B A A B A B B A B A" [list \
-        A [list MSA$j sink fa$j ng$g vss] B [list MSB$j sink fb$j ng$g vss]]
+        A [list MGSA$j sink fa$j ng$g vss] B [list MGSB$j sink fb$j ng$g vss]]
 }
 
 proc pmos_mirror {j} {
     concat [fingers "d A D B d" [list d [list DQ$j pmirror vdd vdd vdd] \
-        A [list MPA$j pmirror qa$j pd$j rpa$j] D [list MPD$j pmirror qd$j pd$j rpd$j] \
-        B [list MPB$j pmirror qb$j pd$j rpb$j]]] \
-        [list [list MQA$j pcascode xa vcp qa$j] [list MQD$j pcascode pd$j vcp qd$j] \
-              [list MQB$j pcascode xb vcp qb$j]]
+        A [list MAP$j pmirror qa$j pd$j rpa$j] D [list MGPD$j pmirror qd$j pd$j rpd$j] \
+        B [list MBP$j pmirror qb$j pd$j rpb$j]]] \
+        [list [list MAQ$j pcascode xa vcp qa$j] [list MGQD$j pcascode pd$j vcp qd$j] \
+              [list MBQ$j pcascode xb vcp qb$j]]
 }
 
 proc pmos_resistors {j} {
     fingers "d A D B d" [list d [list RDP$j sourcestrip vdd vdd] \
-        A [list RPA$j source rpa$j vdd] D [list RPD$j source rpd$j vdd] B [list RPB$j source rpb$j vdd]]
+        A [list RAP$j source rpa$j vdd] D [list RGPD$j source rpd$j vdd] B [list RBP$j source rpb$j vdd]]
 }
 
 # Tail array: the slice tails in mirrored runs, with the tail diode MR1 (R)
@@ -723,7 +723,7 @@ proc pmos_resistors {j} {
 # other way, so every tail has its centroid at the array's centre.
 set run {1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7}
 set tails [list d {DT tail vdd vdd vdd} R {MR1 tail iota iota vdd} Q {MR2 tail nr tg vdd}]
-foreach j $SLICES { lappend tails $j [list MT$j tail t$j tg[lindex $GROUP $j] vdd] }
+foreach j $SLICES { lappend tails $j [list MGT$j tail t$j tg[lindex $GROUP $j] vdd] }
 set tailrow1 [fingers [concat d R Q $run Q R d] $tails]
 set tailrow2 {}
 foreach item [fingers [concat d R Q R [lreverse $run] R Q Q d] $tails] {
@@ -765,7 +765,7 @@ lappend rows [list p [concat vss $items]]
 
 # Lead capacitors, the NMOS switches and the inverters
 set items {}
-foreach j $SLICES { lappend items [at $j] [list CS$j lead sa$j sb$j] }
+foreach j $SLICES { lappend items [at $j] [list CG$j lead sa$j sb$j] }
 lappend items [at 8] {MRS1N switchn tg settle iota} {MRS2N switchn ng settle nr} \
     {MNSN switchn cbn settle icdn} {MPSN switchn cbp settle icdp}
 foreach k {1 2 4} {
@@ -802,7 +802,7 @@ lappend rows [list n [concat vdd $tailrow2 [list {MCP tail vcp vcp vdd} {MRC1_2 
 # Followers, each in its own p-well tied to its source
 set segments [list {vss {DF1 follow vss vss vss}}]
 foreach j $SLICES {
-    lappend segments [at $j] [list fa$j [list MFA$j follow vdd z fa$j]] [list fb$j [list MFB$j follow vdd vcm fb$j]]
+    lappend segments [at $j] [list fa$j [list MGFA$j follow vdd z fa$j]] [list fb$j [list MGFB$j follow vdd vcm fb$j]]
 }
 lappend segments {vss {DF2 follow vss vss vss}}
 lappend rows [concat i $segments]
