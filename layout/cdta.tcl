@@ -24,7 +24,7 @@ set LEAD_W      8;     set LEAD_L      8
 set UNIT_W      1.5;   set UNIT_L      20
 set SHUNT_W     3;     set SHUNT_L     4;     # two fingers of W 6
 set FOLLOWIN_W  4;     set FOLLOWIN_L  1
-set OUTCAS_W    10;    set OUTCAS_L    1;     # two fingers of W 20
+set OUTCAS_W    5;     set OUTCAS_L    1;     # four fingers of W 20
 set SHIFT_W     5;     set SHIFT_L     1;     # two fingers of W 10
 set INVN_W      1;     set INVN_L      1;     # two fingers of W 2
 set DIODE_W     1;     set DIODE_L     20
@@ -53,6 +53,7 @@ set TAP_HEIGHT   100
 set SEGMENT_GAP  400
 set POCKET_GAP   240
 set DNW_MARGIN   220
+set SIGNALS      {p n z xa xb}
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
@@ -352,7 +353,7 @@ proc plan_row {index row} {
 # half, joined by its spine. Nets whose spans do not overlap share a track,
 # taken from the left.
 proc channel_tracks {below above} {
-    global SPINE
+    global SPINE SIGNALS
     set lines {}
     foreach stubs [list $below $above] {
         set nets {}
@@ -370,6 +371,7 @@ proc channel_tracks {below above} {
         set members {}
         foreach span [lsort -integer -index 1 $spans] {
             lassign $span net x1 x2
+            if {$net in $SIGNALS} continue
             set placed 0
             for {set k 0} {$k < [llength $ends]} {incr k} {
                 if {$x1 > [lindex $ends $k] + 100} {
@@ -384,6 +386,13 @@ proc channel_tracks {below above} {
                 lappend members [list [list $net $x1 $x2 [expr {$stubs eq $below ? "up" : "down"}]]]
             }
         }
+
+        # a signal net takes a track of its own between two empty ones
+        foreach span $spans {
+            lassign $span net x1 x2
+            if {$net ni $SIGNALS} continue
+            lappend members {} [list [list $net $x1 $x2 [expr {$stubs eq $below ? "up" : "down"}]]] {}
+        }
         set lines [concat $lines $members]
     }
     return $lines
@@ -394,7 +403,7 @@ proc channel_tracks {below above} {
 # -----------------------------------------------------------------------------
 
 proc draw_cell {cell rows ports} {
-    global MASTER ROW SPINE TRACK_PITCH TRACK_WIDTH SPINE_PITCH SPINE_WIDTH STUB_WIDTH
+    global MASTER ROW SPINE TRACK_PITCH TRACK_WIDTH SPINE_PITCH SPINE_WIDTH STUB_WIDTH SIGNALS
     global TAP_HEIGHT POCKET_GAP DNW_MARGIN
 
     set count [llength $rows]
@@ -426,10 +435,13 @@ proc draw_cell {cell rows ports} {
     # Ports get spines in their order at the right edge; any other net gets
     # the free slot nearest the middle of its stubs, clear of MIM plates.
     array unset SPINE
+    # Signal ports stand 3 um from their neighbours to keep coupling low.
     set xs [expr {$width + 400}]
     foreach net $ports {
+        set quiet [expr {$net ni $SIGNALS}]
+        set xs [expr {$xs + ($quiet ? 0 : 600 - $SPINE_PITCH)}]
         set SPINE($net) $xs
-        set xs [expr {$xs + $SPINE_PITCH}]
+        set xs [expr {$xs + ($quiet ? $SPINE_PITCH : 600)}]
     }
     set cellwidth [expr {$xs + 200}]
     set slots [expr {$width / $SPINE_PITCH}]
@@ -634,8 +646,8 @@ master pmirror  sky130_fd_pr__pfet_01v8_lvt  w $PMIRROR_W   l $PMIRROR_L
 master pcascode sky130_fd_pr__pfet_01v8_lvt  w $PCASCODE_W  l $PCASCODE_L
 master shunt    sky130_fd_pr__pfet_01v8      w $SHUNT_W     l $SHUNT_L
 master followin sky130_fd_pr__pfet_01v8_lvt  w $FOLLOWIN_W  l $FOLLOWIN_L
-master outcasp  sky130_fd_pr__pfet_01v8_lvt  w $OUTCAS_W    l $OUTCAS_L    nf 2
-master outcasn  sky130_fd_pr__nfet_01v8_lvt  w $OUTCAS_W    l $OUTCAS_L    nf 2
+master outcasp  sky130_fd_pr__pfet_01v8_lvt  w $OUTCAS_W    l $OUTCAS_L    nf 4
+master outcasn  sky130_fd_pr__nfet_01v8_lvt  w $OUTCAS_W    l $OUTCAS_L    nf 4
 master shift    sky130_fd_pr__nfet_01v8      w $SHIFT_W     l $SHIFT_L     nf 2
 master invn     sky130_fd_pr__nfet_01v8_lvt  w $INVN_W      l $INVN_L
 master gatecapn sky130_fd_pr__nfet_01v8      w $GATECAP_W   l $GATECAP_L
@@ -737,31 +749,24 @@ set nunits [fingers "d A B P B d A Q A B d" {d {DN unit vss vss vss} \
 set punits [fingers "d A B P B d A Q A B d" {d {DPU unit vss vss vss} \
     A {MP6 unit ap cbp vss} B {MP15 unit pb cbp vss} P {MP5 unit icdp icdp vss} Q {MP10 unit gp cbp vss}}]
 
-set rows {}
 
 # Source resistors of the NMOS mirrors, side A then side B
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_a $j]] }
-lappend rows [list p [concat vss $items]]
+set ROWS(sourcea) [list p [concat vss $items]]
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_b $j]] }
-set items [concat $items [list [at 8]] [fingers "d A B d" {d {RDI invertstrip vss vss} \
-    A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
-lappend rows [list p [concat vss $items]]
+set ROWS(sourceb) [list p [concat vss $items]]
 
-# NMOS mirrors, the inverting mirror and the conveyor output cascodes
+# NMOS mirrors
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [nmos_mirror $j]] }
-set items [concat $items [list [at 8]] [fingers "d A B B A d" {d {DI invn vss vss vss} \
-    A {MP12 invn kd dp rp12} B {MP13 invn kp dp rp13}}]]
-lappend items {MP19 outcasn dp vcm kd} {MP14 outcasn z vcm kp} {MN8 outcasn z vcm kn} \
-    {MN9 shift vn vcm gn} {MP9 shift vp vcm gp}
-lappend rows [list p [concat vss $items]]
+set ROWS(nmirror) [list p [concat vss $items]]
 
 # Slice cascodes
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [cascodes $j]] }
-lappend rows [list p [concat vss $items]]
+set ROWS(cascode) [list p [concat vss $items]]
 
 # Lead capacitors, the NMOS switches and the inverters
 set items {}
@@ -775,28 +780,23 @@ foreach k {1 2 4} {
 foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
     lappend items [list MI${k}N invertn $out $in vss]
 }
-lappend rows [list p [concat vss $items]]
+set ROWS(lead) [list p [concat vss $items]]
 
-# Pairs, each in the n-well of its tail, and the conveyor input followers
+# Pairs, each in the n-well of its tail
 set segments {}
 foreach j $SLICES { lappend segments [at $j] [pair $j] }
-lappend segments [at 8] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}}
-lappend rows [concat n $segments]
+set ROWS(pairs) [concat n $segments]
 
-# Degeneration resistors, the conveyor shunts and the output cascodes
+# Degeneration resistors
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [degeneration $j]] }
-set items [concat $items [list [at 8]] \
-    [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt n an vdd} B {MN3 shunt cn an vdd}}] \
-    [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
-        A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}]]
-lappend items {MN4 outcasp z vn cn} {MP18 outcasp z vp kq} {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}
-lappend rows [list n [concat vdd $items]]
+set ROWS(degen) [list n [concat vdd $items]]
 
 # Tail array, with the filter gate capacitors beside it
-lappend rows [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd}]] \
+set ROWS(tails1) [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd}]] \
     {p:vss {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} {MNC_1 gatecapn vss cbn vss}}]
-lappend rows [list n [concat vdd $tailrow2 [list {MCP tail vcp vcp vdd} {MRC1_2 gatecapp vdd tg vdd}]] \
+set ROWS(tails2) [list n [concat vdd $tailrow2 [list {MCP tail vcp vcp vdd} {MRC1_2 gatecapp vdd tg vdd} \
+    {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}]] \
     {p:vss {MNC_2 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} {MPC_2 gatecapn vss cbp vss}}]
 
 # Followers, each in its own p-well tied to its source
@@ -805,16 +805,16 @@ foreach j $SLICES {
     lappend segments [at $j] [list fa$j [list MGFA$j follow vdd z fa$j]] [list fb$j [list MGFB$j follow vdd vcm fb$j]]
 }
 lappend segments {vss {DF2 follow vss vss vss}}
-lappend rows [concat i $segments]
+set ROWS(followers) [concat i $segments]
 
 # Follower sinks with the NMOS reference diode MR3 and MCS, then the
-# conveyor current units and the filter resistors
+# filter resistors
 set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss} {MR3_2 sink nr nr vss}]
 foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j]] }
 set items [concat $items [list [at 8] {MR3_3 sink nr nr vss} {MR3_4 sink nr nr vss} {MCS sink vcp ng vss} \
-    {DS2 sink vss vss vss}] $nunits $punits \
+    {DS2 sink vss vss vss}] \
     [list {MRF1 filter tg vdd iota} {MRF2 filter ng vdd nr} {MNF filter cbn vdd icdn} {MPF filter cbp vdd icdp}]]
-lappend rows [list p [concat vss $items]]
+set ROWS(sinks) [list p [concat vss $items]]
 
 # PMOS mirrors and the PMOS switches
 set items {}
@@ -828,12 +828,35 @@ foreach k {1 2 4} {
 foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
     lappend items [list MI${k}P switchp $out $in vdd]
 }
-lappend rows [list n [concat vdd $items]]
+set ROWS(pmirror) [list n [concat vdd $items]]
 
 # Source resistors of the PMOS mirrors
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_resistors $j]] }
-lappend rows [list n [concat vdd $items]]
+set ROWS(psource) [list n [concat vdd $items]]
+
+# Conveyors at the top right, next to the p, n and z pins: PMOS shunts and
+# input followers, then the NMOS current units, cascodes and inverting mirror
+set items [concat [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt n an vdd} B {MN3 shunt cn an vdd}}] \
+    [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
+        A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}] \
+    [list {MN4 outcasp z vn cn} {MP18 outcasp z vp kq}]]
+set ROWS(pconveyor) [list n [at 5] [concat vdd $items] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}}]
+set items [concat $nunits $punits [list {MP19 outcasn dp vcm kd} {MP14 outcasn z vcm kp} {MN8 outcasn z vcm kn} \
+    {MN9 shift vn vcm gn} {MP9 shift vp vcm gp}] \
+    [fingers "d A B B A d" {d {DI invn vss vss vss} A {MP12 invn kd dp rp12} B {MP13 invn kp dp rp13}}] \
+    [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
+set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
+
+# Row order: the tail, degeneration and lead rows sit under the pairs, the
+# followers and their sinks over them; the mirrors and their resistors
+# follow, so that xa and xb are wired near the pins, and the conveyors
+# come last, beside the p, n and z pins.
+set rows {}
+foreach name {tails1 tails2 degen lead pairs followers sinks nmirror cascode pmirror psource
+              sourcea sourceb pconveyor nconveyor} {
+    lappend rows $ROWS($name)
+}
 
 # -----------------------------------------------------------------------------
 # Cell
