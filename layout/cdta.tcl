@@ -18,7 +18,7 @@ set MIRROR_W    2;     set MIRROR_L    1
 set PMIRROR_W   0.42;  set PMIRROR_L   1
 set PCASCODE_W  4;     set PCASCODE_L  1
 set DEGEN_L     128;   set DEGEN_NX    7
-set SOURCE_L    320;   set SOURCE_NX   17
+set SOURCE_L    320;   set SOURCE_NX   11
 set INVERT_L    75;    set INVERT_NX   5
 set LEAD_W      8;     set LEAD_L      8
 set UNIT_W      1.5;   set UNIT_L      20
@@ -674,7 +674,7 @@ master invertstrip sky130_fd_pr__res_high_po_0p35 l [snake_length $INVERT_L $INV
 set GROUP   {0 1 2 2 4 4 4 4}
 set SLICES  {1 2 3 4 5 6 7}
 set COLUMN0 16
-set COLUMNW 48
+set COLUMNW 33
 
 proc at {j} { list @ [expr {$::COLUMN0 + ($j - 1) * $::COLUMNW}] }
 
@@ -711,10 +711,10 @@ proc degeneration {j} {
         A [list RGSA$j degen sa$j t$j] B [list RGSB$j degen sb$j t$j]]
 }
 
-proc sinks {j} {
+proc sinks {j half} {
     set g [lindex $::GROUP $j]
-    fingers "A B A B B A B A A B A B B A B A" [list \
-        A [list MGSA$j sink fa$j ng$g vss] B [list MGSB$j sink fb$j ng$g vss]]
+    fingers "A B A B B A B A" [list \
+        A [list MGSA$j$half sink fa$j ng$g vss] B [list MGSB$j$half sink fb$j ng$g vss]]
 }
 
 proc pmos_mirror {j} {
@@ -807,14 +807,17 @@ foreach j $SLICES {
 lappend segments {vss {DF2 follow vss vss vss}}
 set ROWS(followers) [concat i $segments]
 
-# Follower sinks with the NMOS reference diode MR3 and MCS, then the
-# filter resistors
-set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss} {MR3_2 sink nr nr vss}]
-foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j]] }
-set items [concat $items [list [at 8] {MR3_3 sink nr nr vss} {MR3_4 sink nr nr vss} {MCS sink vcp ng vss} \
-    {DS2 sink vss vss vss}] \
+# Follower sinks in two rows, with the NMOS reference diode MR3 and MCS,
+# then the filter resistors
+set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss}]
+foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j a]] }
+set items [concat $items [list [at 8] {MR3_2 sink nr nr vss} {DS2 sink vss vss vss}]]
+set ROWS(sinks1) [list p [concat vss $items]]
+set items [list {DS3 sink vss vss vss} {MR3_3 sink nr nr vss}]
+foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j b]] }
+set items [concat $items [list [at 8] {MR3_4 sink nr nr vss} {MCS sink vcp ng vss} {DS4 sink vss vss vss}] \
     [list {MRF1 filter tg vdd iota} {MRF2 filter ng vdd nr} {MNF filter cbn vdd icdn} {MPF filter cbp vdd icdp}]]
-set ROWS(sinks) [list p [concat vss $items]]
+set ROWS(sinks2) [list p [concat vss $items]]
 
 # PMOS mirrors and the PMOS switches
 set items {}
@@ -853,7 +856,7 @@ set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
 # follow, so that xa and xb are wired near the pins, and the conveyors
 # come last, beside the p, n and z pins.
 set rows {}
-foreach name {tails1 tails2 degen lead pairs followers sinks nmirror cascode pmirror psource
+foreach name {tails1 tails2 degen lead pairs sinks1 followers sinks2 nmirror cascode pmirror psource
               sourcea sourceb pconveyor nconveyor} {
     lappend rows $ROWS($name)
 }
