@@ -17,7 +17,7 @@ set CASCODE_W   8;     set CASCODE_L   0.5;   # three fingers of W 24
 set MIRROR_W    2;     set MIRROR_L    1
 set PMIRROR_W   0.42;  set PMIRROR_L   1
 set PCASCODE_W  4;     set PCASCODE_L  1
-set DEGEN_L     128;   set DEGEN_NX    7
+set DRIVE_W     6;     set DRIVE_L     0.5;   # two fingers of the W 12 MOS degeneration
 set SOURCE_L    320;   set SOURCE_NX   11
 set INVERT_L    75;    set INVERT_NX   5
 set LEAD_W      8;     set LEAD_L      8
@@ -32,7 +32,8 @@ set FILTER_W    0.5;   set FILTER_L    20
 set GATECAP_W   20;    set GATECAP_L   20
 set SWITCH_W    1;     set SWITCH_L    0.15
 set INVERTER_NW 0.5
-set VCP_W       1;     set VCP_L       8
+set VCP_W       0.42;  set VCP_L       4
+set VCN_W       0.5;   set VCN_L       2
 
 # -----------------------------------------------------------------------------
 # Drawing rules and helpers, in internal units of 5 nm
@@ -635,11 +636,14 @@ foreach stale [glob -nocomplain *.mag] { file delete $stale }
 
 master tail     sky130_fd_pr__pfet_01v8      w $TAIL_W      l $TAIL_L      rotate 1
 master sink     sky130_fd_pr__nfet_01v8      w $SINK_W      l $SINK_L      rotate 1
-master follow   sky130_fd_pr__nfet_01v8      w $FOLLOW_W    l $FOLLOW_L    rotate 1
+master follow   sky130_fd_pr__nfet_01v8_lvt  w $FOLLOW_W    l $FOLLOW_L    rotate 1
 master unit     sky130_fd_pr__nfet_01v8      w $UNIT_W      l $UNIT_L      rotate 1
 master filter   sky130_fd_pr__nfet_01v8      w $FILTER_W    l $FILTER_L    rotate 1
 master vdiode   sky130_fd_pr__pfet_01v8_lvt  w $DIODE_W     l $DIODE_L     rotate 1
 master pair     sky130_fd_pr__pfet_01v8      w $PAIR_W      l $PAIR_L
+master drive    sky130_fd_pr__pfet_01v8      w $DRIVE_W     l $DRIVE_L
+master vcpdiode sky130_fd_pr__pfet_01v8_lvt  w $VCP_W       l $VCP_L
+master vcndiode sky130_fd_pr__nfet_01v8_lvt  w $VCN_W       l $VCN_L
 master cascode  sky130_fd_pr__nfet_01v8_lvt  w $CASCODE_W   l $CASCODE_L   nf 3
 master mirror   sky130_fd_pr__nfet_01v8_lvt  w $MIRROR_W    l $MIRROR_L
 master pmirror  sky130_fd_pr__pfet_01v8_lvt  w $PMIRROR_W   l $PMIRROR_L
@@ -656,10 +660,8 @@ master switchn  sky130_fd_pr__nfet_01v8      w $SWITCH_W    l $SWITCH_L
 master switchp  sky130_fd_pr__pfet_01v8      w $SWITCH_W    l $SWITCH_L
 master invertn  sky130_fd_pr__nfet_01v8      w $INVERTER_NW l $SWITCH_L
 master lead     sky130_fd_pr__cap_mim_m3_1   w $LEAD_W      l $LEAD_L
-master degen    sky130_fd_pr__res_high_po_0p35 l [snake_length $DEGEN_L $DEGEN_NX] nx $DEGEN_NX snake 1
 master source   sky130_fd_pr__res_high_po_0p35 l [snake_length $SOURCE_L $SOURCE_NX] nx $SOURCE_NX snake 1
 master invert   sky130_fd_pr__res_high_po_0p35 l [snake_length $INVERT_L $INVERT_NX] nx $INVERT_NX snake 1
-master degenstrip  sky130_fd_pr__res_high_po_0p35 l [snake_length $DEGEN_L $DEGEN_NX]
 master sourcestrip sky130_fd_pr__res_high_po_0p35 l [snake_length $SOURCE_L $SOURCE_NX]
 master invertstrip sky130_fd_pr__res_high_po_0p35 l [snake_length $INVERT_L $INVERT_NX]
 
@@ -696,19 +698,18 @@ proc nmos_mirror {j} {
 }
 
 proc cascodes {j} {
-    list [list MGKA$j cascode da$j vcm ea$j] [list MAK$j cascode xa vcm ka$j] \
-         [list MBK$j cascode xb vcm kb$j] [list MGKB$j cascode db$j vcm eb$j] \
-         [list MGKC$j cascode pd$j vcm kc$j]
+    list [list MGKA$j cascode da$j vcn ea$j] [list MAK$j cascode xa vcn ka$j] \
+         [list MBK$j cascode xb vcn kb$j] [list MGKB$j cascode db$j vcn eb$j] \
+         [list MGKC$j cascode pd$j vcn kc$j]
 }
 
+# The pair device and its MOS degeneration share the n-well of their source
+# node; the two wells of a slice mirror each other.
 proc pair {j} {
-    concat [list t$j] [fingers "d A B B A A B B A d" [list d [list DP$j pair t$j t$j t$j] \
-        A [list MG1$j pair da$j fa$j sa$j] B [list MG2$j pair db$j fb$j sb$j]]]
-}
-
-proc degeneration {j} {
-    fingers "d A B d" [list d [list RDS$j degenstrip vdd vdd] \
-        A [list RGSA$j degen sa$j t$j] B [list RGSB$j degen sb$j t$j]]
+    list [concat [list sa$j] [fingers "d A A D D A A d" [list d [list DPA$j pair sa$j sa$j sa$j] \
+             A [list MG1$j pair da$j fa$j sa$j] D [list MGDA$j drive ma$j fm sa$j]]]] \
+         [concat [list sb$j] [fingers "d B B E E B B d" [list d [list DPB$j pair sb$j sb$j sb$j] \
+             B [list MG2$j pair db$j fb$j sb$j] E [list MGDB$j drive ma$j fm sb$j]]]]
 }
 
 proc sinks {j half} {
@@ -730,15 +731,21 @@ proc pmos_resistors {j} {
         A [list RAP$j source rpa$j vdd] D [list RGPD$j source rpd$j vdd] B [list RBP$j source rpb$j vdd]]
 }
 
-# Tail array: the slice tails in mirrored runs, with the tail diode MR1 (R)
-# and the reference copy MR2 (Q) at both ends; the second row runs the
-# other way, so every tail has its centroid at the array's centre.
-set run {1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7}
-set tails [list d {DT tail vdd vdd vdd} R {MR1 tail iota iota vdd} Q {MR2 tail nr tg vdd}]
-foreach j $SLICES { lappend tails $j [list MGT$j tail t$j tg[lindex $GROUP $j] vdd] }
-set tailrow1 [fingers [concat d R Q $run Q R d] $tails]
+# Tail array: the two tails of each slice side by side, in mirrored runs,
+# with the tail diode MR1 (R), the reference copy MR2 (Q) and the cascode
+# reference MR4 (M) at both ends; the second row runs the other way, so
+# every tail has its centroid at the array's centre.
+set run {}
+foreach j $SLICES { lappend run A$j B$j }
+foreach j [lreverse $SLICES] { lappend run B$j A$j }
+set tails [list d {DT tail vdd vdd vdd} R {MR1 tail iota iota vdd} Q {MR2 tail nr tg vdd} M {MR4 tail vcn tg vdd}]
+foreach j $SLICES {
+    set g [lindex $GROUP $j]
+    lappend tails A$j [list MGTA$j tail sa$j tg$g vdd] B$j [list MGTB$j tail sb$j tg$g vdd]
+}
+set tailrow1 [fingers [concat d R Q M $run M Q R d] $tails]
 set tailrow2 {}
-foreach item [fingers [concat d R Q R [lreverse $run] R Q Q d] $tails] {
+foreach item [fingers [concat d R Q M R [lreverse $run] Q M Q R d] $tails] {
     lset item 0 [lindex $item 0]b
     lappend tailrow2 $item
 }
@@ -753,6 +760,7 @@ set punits [fingers "d A B P B d A Q A B d" {d {DPU unit vss vss vss} \
 # Source resistors of the NMOS mirrors, side A then side B
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_a $j]] }
+set items [concat $items [list [at 8]] [fingers "d A d" {d {RDC sourcestrip vss vss} A {RCN source vss rcn}}]]
 set ROWS(sourcea) [list p [concat vss $items]]
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_b $j]] }
@@ -761,6 +769,7 @@ set ROWS(sourceb) [list p [concat vss $items]]
 # NMOS mirrors
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [nmos_mirror $j]] }
+lappend items [at 8] {MCN vcndiode vcn vcn rcn}
 set ROWS(nmirror) [list p [concat vss $items]]
 
 # Slice cascodes
@@ -782,47 +791,46 @@ foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
 }
 set ROWS(lead) [list p [concat vss $items]]
 
-# Pairs, each in the n-well of its tail
+# Pairs
 set segments {}
-foreach j $SLICES { lappend segments [at $j] [pair $j] }
+foreach j $SLICES { set segments [concat $segments [list [at $j]] [pair $j]] }
 set ROWS(pairs) [concat n $segments]
-
-# Degeneration resistors
-set items {}
-foreach j $SLICES { set items [concat $items [list [at $j]] [degeneration $j]] }
-set ROWS(degen) [list n [concat vdd $items]]
 
 # Tail array, with the filter gate capacitors beside it
 set ROWS(tails1) [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd}]] \
     {p:vss {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} {MNC_1 gatecapn vss cbn vss}}]
-set ROWS(tails2) [list n [concat vdd $tailrow2 [list {MCP tail vcp vcp vdd} {MRC1_2 gatecapp vdd tg vdd} \
+set ROWS(tails2) [list n [concat vdd $tailrow2 [list {MRC1_2 gatecapp vdd tg vdd} \
     {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}]] \
     {p:vss {MNC_2 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} {MPC_2 gatecapn vss cbp vss}}]
 
-# Followers, each in its own p-well tied to its source
+# Followers, each in its own p-well tied to its source, and the split
+# follower pair MGMA, MGMB in one p-well on fm
 set segments [list {vss {DF1 follow vss vss vss}}]
 foreach j $SLICES {
     lappend segments [at $j] [list fa$j [list MGFA$j follow vdd z fa$j]] [list fb$j [list MGFB$j follow vdd vcm fb$j]]
 }
-lappend segments {vss {DF2 follow vss vss vss}}
+lappend segments [at 8] {fm {MGMA follow vdd z fm} {MGMB follow vdd vcm fm}} {vss {DF2 follow vss vss vss}}
 set ROWS(followers) [concat i $segments]
 
-# Follower sinks in two rows, with the NMOS reference diode MR3 and MCS,
+# Follower sinks in two rows, with the NMOS reference diode MR3, the sink
+# of the split follower MGMS and MCS,
 # then the filter resistors
 set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss}]
 foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j a]] }
-set items [concat $items [list [at 8] {MR3_2 sink nr nr vss} {DS2 sink vss vss vss}]]
+set items [concat $items [list [at 8] {MR3_2 sink nr nr vss}] [fingers "S S S S S S S S" {S {MGMSa sink fm ng vss}}] \
+    [list {MCS_1 sink vcp ng vss} {DS2 sink vss vss vss}]]
 set ROWS(sinks1) [list p [concat vss $items]]
 set items [list {DS3 sink vss vss vss} {MR3_3 sink nr nr vss}]
 foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j b]] }
-set items [concat $items [list [at 8] {MR3_4 sink nr nr vss} {MCS sink vcp ng vss} {DS4 sink vss vss vss}] \
+set items [concat $items [list [at 8] {MR3_4 sink nr nr vss}] [fingers "S S S S S S S S" {S {MGMSb sink fm ng vss}}] \
+    [list {MCS_2 sink vcp ng vss} {MCS_3 sink vcp ng vss} {DS4 sink vss vss vss}] \
     [list {MRF1 filter tg vdd iota} {MRF2 filter ng vdd nr} {MNF filter cbn vdd icdn} {MPF filter cbp vdd icdp}]]
 set ROWS(sinks2) [list p [concat vss $items]]
 
 # PMOS mirrors and the PMOS switches
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_mirror $j]] }
-lappend items [at 8] {MRS1P switchp tg settleb iota} {MRS2P switchp ng settleb nr} \
+lappend items [at 8] {MCP vcpdiode vcp vcp rcp} {MRS1P switchp tg settleb iota} {MRS2P switchp ng settleb nr} \
     {MNSP switchp cbn settleb icdn} {MPSP switchp cbp settleb icdp}
 foreach k {1 2 4} {
     lappend items [list MG${k}PU switchp tg$k s$k vdd] [list MG${k}TP switchp tg$k s${k}b tg] \
@@ -836,6 +844,7 @@ set ROWS(pmirror) [list n [concat vdd $items]]
 # Source resistors of the PMOS mirrors
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_resistors $j]] }
+set items [concat $items [list [at 8]] [fingers "d A d" {d {RDV sourcestrip vdd vdd} A {RCP source rcp vdd}}]]
 set ROWS(psource) [list n [concat vdd $items]]
 
 # Conveyors at the top right, next to the p, n and z pins: PMOS shunts and
@@ -851,12 +860,12 @@ set items [concat $nunits $punits [list {MP19 outcasn dp vcm kd} {MP14 outcasn z
     [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
 set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
 
-# Row order: the tail, degeneration and lead rows sit under the pairs, the
+# Row order: the tail and lead rows sit under the pairs, the
 # followers and their sinks over them; the mirrors and their resistors
 # follow, so that xa and xb are wired near the pins, and the conveyors
 # come last, beside the p, n and z pins.
 set rows {}
-foreach name {tails1 tails2 degen lead pairs sinks1 followers sinks2 nmirror cascode pmirror psource
+foreach name {tails1 tails2 lead pairs sinks1 followers sinks2 nmirror cascode pmirror psource
               sourcea sourceb pconveyor nconveyor} {
     lappend rows $ROWS($name)
 }
