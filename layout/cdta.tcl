@@ -131,8 +131,8 @@ proc master {name device args} {
     save $raw
     set shapes [read_mag $raw]
 
-    # A rotated master turns the device a quarter turn, drain up and gate on
-    # the left, so that a long channel stands upright.
+    # A rotated master turns the device a quarter turn, so that a long
+    # channel stands upright with its gate contact at the side.
     if {$rotate} {
         load $name -force
         select top cell
@@ -207,7 +207,7 @@ proc master {name device args} {
         file delete $name.mag
         save $name
     } elseif {$rotate} {
-        # source strip below is wired down, drain strip and gate bar up
+        # lower strip wired down, upper strip and gate contact up
         set strips [lsort -integer -index 1 $strips]
         lassign [lindex $strips 0] x1 y1 x2 y2
         set anchor [expr {($y1 + $y2) / 2}]
@@ -267,9 +267,11 @@ proc fingers {pattern legend} {
 # A row is {kind segment ...}: kind p holds NMOS and resistors on the
 # substrate, kind n puts each segment in its own n-well, and kind i puts each
 # segment in its own p-well, isolated by one deep n-well under the row whose
-# n-well ring and partitions are tied to vdd. A segment is {body item ...}
-# and an item is {instance master net ...}, the nets in the master's terminal
-# order (drain gate source, or the two ends of a resistor).
+# n-well ring and partitions are tied to vdd. A segment is {body item ...},
+# where a body written n:NET or p:NET overrides the row's kind, and an item
+# is {instance master net ...}, the nets in the master's terminal order
+# (drain gate source, the two ends of a resistor, or a MIM's top and bottom
+# plates). An entry {@ X} moves the next segment or item to X um at least.
 
 proc plan_row {index row} {
     global MASTER ROW DEVICE_GAP MOS_GAP MIM_GAP TAP_MARGIN SEGMENT_GAP POCKET_GAP DNW_MARGIN
@@ -356,7 +358,7 @@ proc plan_row {index row} {
 proc channel_tracks {below above} {
     global SPINE SIGNALS
     set lines {}
-    foreach stubs [list $below $above] {
+    foreach {direction stubs} [list up $below down $above] {
         set nets {}
         foreach stub $stubs { if {[lindex $stub 1] ni $nets} { lappend nets [lindex $stub 1] } }
         set spans {}
@@ -377,14 +379,14 @@ proc channel_tracks {below above} {
             for {set k 0} {$k < [llength $ends]} {incr k} {
                 if {$x1 > [lindex $ends $k] + 100} {
                     lset ends $k $x2
-                    lset members $k end+1 [list $net $x1 $x2 [expr {$stubs eq $below ? "up" : "down"}]]
+                    lset members $k end+1 [list $net $x1 $x2 $direction]
                     set placed 1
                     break
                 }
             }
             if {!$placed} {
                 lappend ends $x2
-                lappend members [list [list $net $x1 $x2 [expr {$stubs eq $below ? "up" : "down"}]]]
+                lappend members [list [list $net $x1 $x2 $direction]]
             }
         }
 
@@ -392,7 +394,7 @@ proc channel_tracks {below above} {
         foreach span $spans {
             lassign $span net x1 x2
             if {$net ni $SIGNALS} continue
-            lappend members {} [list [list $net $x1 $x2 [expr {$stubs eq $below ? "up" : "down"}]]] {}
+            lappend members {} [list [list $net $x1 $x2 $direction]] {}
         }
         set lines [concat $lines $members]
     }
@@ -433,10 +435,10 @@ proc draw_cell {cell rows ports} {
         if {$net ni $spines && [llength [lsearch -all $seen $net]] > 1} { lappend spines $net }
     }
 
-    # Ports get spines in their order at the right edge; any other net gets
-    # the free slot nearest the middle of its stubs, clear of MIM plates.
+    # Ports get spines in their order at the right edge, signal ports 3 um
+    # from their neighbours to keep coupling low; any other net gets the free
+    # slot nearest the middle of its stubs, clear of MIM plates.
     array unset SPINE
-    # Signal ports stand 3 um from their neighbours to keep coupling low.
     set xs [expr {$width + 400}]
     foreach net $ports {
         set quiet [expr {$net ni $SIGNALS}]
