@@ -12,12 +12,13 @@
 set TAIL_W      1;     set TAIL_L      8
 set SINK_W      1;     set SINK_L      20
 set FOLLOW_W    8;     set FOLLOW_L    20
+set SPLIT_W     5.5;   set SPLIT_L     20
 set PAIR_W      7.5;   set PAIR_L      0.5;   # four fingers of the W 30 pair device
 set CASCODE_W   8;     set CASCODE_L   0.5;   # three fingers of W 24
 set MIRROR_W    2;     set MIRROR_L    1
 set PMIRROR_W   0.42;  set PMIRROR_L   1
 set PCASCODE_W  4;     set PCASCODE_L  1
-set DRIVE_W     6;     set DRIVE_L     0.5;   # two fingers of the W 12 MOS degeneration
+set DRIVE_W     2.8;   set DRIVE_L     0.5;   # two fingers of the W 5.6 MOS degeneration
 set SOURCE_L    320;   set SOURCE_NX   11
 set INVERT_L    75;    set INVERT_NX   5
 set LEAD_W      8;     set LEAD_L      8
@@ -31,6 +32,7 @@ set DIODE_W     1;     set DIODE_L     20
 set FILTER_W    0.5;   set FILTER_L    20
 set GATECAP_W   20;    set GATECAP_L   20
 set SWITCH_W    1;     set SWITCH_L    0.15
+set GROUP_W     0.5;   set GROUP_L     2
 set INVERTER_NW 0.5
 set VCP_W       0.42;  set VCP_L       4
 set VCN_W       0.5;   set VCN_L       2
@@ -639,6 +641,7 @@ foreach stale [glob -nocomplain *.mag] { file delete $stale }
 master tail     sky130_fd_pr__pfet_01v8      w $TAIL_W      l $TAIL_L      rotate 1
 master sink     sky130_fd_pr__nfet_01v8      w $SINK_W      l $SINK_L      rotate 1
 master follow   sky130_fd_pr__nfet_01v8_lvt  w $FOLLOW_W    l $FOLLOW_L    rotate 1
+master split    sky130_fd_pr__nfet_01v8_lvt  w $SPLIT_W     l $SPLIT_L     rotate 1
 master unit     sky130_fd_pr__nfet_01v8      w $UNIT_W      l $UNIT_L      rotate 1
 master filter   sky130_fd_pr__nfet_01v8      w $FILTER_W    l $FILTER_L    rotate 1
 master vdiode   sky130_fd_pr__pfet_01v8_lvt  w $DIODE_W     l $DIODE_L     rotate 1
@@ -660,6 +663,8 @@ master gatecapn sky130_fd_pr__nfet_01v8      w $GATECAP_W   l $GATECAP_L
 master gatecapp sky130_fd_pr__pfet_01v8      w $GATECAP_W   l $GATECAP_L
 master switchn  sky130_fd_pr__nfet_01v8      w $SWITCH_W    l $SWITCH_L
 master switchp  sky130_fd_pr__pfet_01v8      w $SWITCH_W    l $SWITCH_L
+master groupn   sky130_fd_pr__nfet_01v8      w $GROUP_W     l $GROUP_L
+master groupp   sky130_fd_pr__pfet_01v8      w $GROUP_W     l $GROUP_L
 master invertn  sky130_fd_pr__nfet_01v8      w $INVERTER_NW l $SWITCH_L
 master lead     sky130_fd_pr__cap_mim_m3_1   w $LEAD_W      l $LEAD_L
 master source   sky130_fd_pr__res_high_po_0p35 l [snake_length $SOURCE_L $SOURCE_NX] nx $SOURCE_NX snake 1
@@ -700,9 +705,9 @@ proc nmos_mirror {j} {
 }
 
 proc cascodes {j} {
-    list [list MGKA$j cascode da$j vcn ea$j] [list MAK$j cascode xa vcn ka$j] \
-         [list MBK$j cascode xb vcn kb$j] [list MGKB$j cascode db$j vcn eb$j] \
-         [list MGKC$j cascode pd$j vcn kc$j]
+    list [list MAK$j cascode xa vcn ka$j] [list MGKA$j cascode da$j vcn ea$j] \
+         [list MGKC$j cascode pd$j vcn kc$j] [list MGKB$j cascode db$j vcn eb$j] \
+         [list MBK$j cascode xb vcn kb$j]
 }
 
 # The pair device and its MOS degeneration share the n-well of their source
@@ -785,8 +790,8 @@ foreach j $SLICES { lappend items [at $j] [list CG$j lead sa$j sb$j] }
 lappend items [at 8] {MRS1N switchn tg settle iota} {MRS2N switchn ng settle nr} \
     {MNSN switchn cbn settle icdn} {MPSN switchn cbp settle icdp}
 foreach k {1 2 4} {
-    lappend items [list MG${k}TN switchn tg$k s$k tg] [list MG${k}NN switchn ng$k s$k ng] \
-        [list MG${k}PD switchn ng$k s${k}b vss]
+    lappend items [list MG${k}TN groupn tg$k s$k tg] [list MG${k}NN groupn ng$k s$k ng] \
+        [list MG${k}PD groupn ng$k s${k}b vss]
 }
 foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
     lappend items [list MI${k}N invertn $out $in vss]
@@ -811,7 +816,7 @@ set segments [list {vss {DF1 follow vss vss vss}}]
 foreach j $SLICES {
     lappend segments [at $j] [list fa$j [list MGFA$j follow vdd z fa$j]] [list fb$j [list MGFB$j follow vdd vcm fb$j]]
 }
-lappend segments [at 8] {fm {MGMA follow vdd z fm} {MGMB follow vdd vcm fm}} {vss {DF2 follow vss vss vss}}
+lappend segments [at 8] {fm {MGMA split vdd z fm} {MGMB split vdd vcm fm}} {vss {DF2 follow vss vss vss}}
 set ROWS(followers) [concat i $segments]
 
 # Follower sinks in two rows, with the NMOS reference diode MR3, the sink
@@ -835,8 +840,8 @@ foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_mirror $j]] }
 lappend items [at 8] {MCP vcpdiode vcp vcp rcp} {MRS1P switchp tg settleb iota} {MRS2P switchp ng settleb nr} \
     {MNSP switchp cbn settleb icdn} {MPSP switchp cbp settleb icdp}
 foreach k {1 2 4} {
-    lappend items [list MG${k}PU switchp tg$k s$k vdd] [list MG${k}TP switchp tg$k s${k}b tg] \
-        [list MG${k}NP switchp ng$k s${k}b ng]
+    lappend items [list MG${k}PU groupp tg$k s$k vdd] [list MG${k}TP groupp tg$k s${k}b tg] \
+        [list MG${k}NP groupp ng$k s${k}b ng]
 }
 foreach {k in out} {0 settle settleb 1 s1 s1b 2 s2 s2b 3 s4 s4b} {
     lappend items [list MI${k}P switchp $out $in vdd]
