@@ -705,9 +705,8 @@ proc nmos_mirror {j} {
 }
 
 proc cascodes {j} {
-    list [list MAK$j cascode xa vcn ka$j] [list MGKA$j cascode da$j vcn ea$j] \
-         [list MGKC$j cascode pd$j vcn kc$j] [list MGKB$j cascode db$j vcn eb$j] \
-         [list MBK$j cascode xb vcn kb$j]
+    list [list MGKA$j cascode da$j vcn ea$j] [list MGKC$j cascode pd$j vcn kc$j] \
+         [list MGKB$j cascode db$j vcn eb$j]
 }
 
 # The pair device and its MOS degeneration share the n-well of their source
@@ -729,8 +728,7 @@ proc pmos_mirror {j} {
     concat [fingers "d A D B d" [list d [list DQ$j pmirror vdd vdd vdd] \
         A [list MAP$j pmirror qa$j pd$j rpa$j] D [list MGPD$j pmirror qd$j pd$j rpd$j] \
         B [list MBP$j pmirror qb$j pd$j rpb$j]]] \
-        [list [list MAQ$j pcascode xa vcp qa$j] [list MGQD$j pcascode pd$j vcp qd$j] \
-              [list MBQ$j pcascode xb vcp qb$j]]
+        [list [list MGQD$j pcascode pd$j vcp qd$j]]
 }
 
 proc pmos_resistors {j} {
@@ -854,18 +852,26 @@ foreach j $SLICES { set items [concat $items [list [at $j]] [pmos_resistors $j]]
 set items [concat $items [list [at 8]] [fingers "d A d" {d {RDV sourcestrip vdd vdd} A {RCP source rcp vdd}}]]
 set ROWS(psource) [list n [concat vdd $items]]
 
-# Conveyors at the top right, next to the p, n and z pins: PMOS shunts and
-# input followers, then the NMOS current units, cascodes and inverting mirror
+# Conveyors and the xa and xb cascodes of all slices at the top right, next
+# to the pins, so that the filter nodes on p, n, z, xa and xb see short
+# wires: PMOS shunts, input followers and cascodes, then the NMOS current
+# units, output cascodes, inverting mirror and cascodes.
+set xcascodes {}
+foreach j $SLICES { lappend xcascodes [list MAQ$j pcascode xa vcp qa$j] [list MBQ$j pcascode xb vcp qb$j] }
 set items [concat [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt n an vdd} B {MN3 shunt cn an vdd}}] \
     [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
         A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}] \
     [list {MN4 outcasp z vn cn} {MP18 outcasp z vp kq}]]
-set ROWS(pconveyor) [list n [at 5] [concat vdd $items] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}}]
+set ROWS(pconveyor) [list n [at 4] [concat vdd $items] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}} \
+    [concat vdd $xcascodes]]
+set xcascodes {}
+foreach j $SLICES { lappend xcascodes [list MAK$j cascode xa vcn ka$j] [list MBK$j cascode xb vcn kb$j] }
 set items [concat $nunits $punits [list {MP19 outcasn dp vcm kd} {MP14 outcasn z vcm kp} {MN8 outcasn z vcm kn} \
     {MN9 shift vn vcm gn} {MP9 shift vp vcm gp}] \
     [fingers "d A B B A d" {d {DI invn vss vss vss} A {MP12 invn kd dp rp12} B {MP13 invn kp dp rp13}}] \
-    [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
-set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
+    [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}] \
+    $xcascodes]
+set ROWS(nconveyor) [list p [at 4] [concat vss $items]]
 
 # Row order: the tail and lead rows sit under the pairs, the
 # followers and their sinks over them; the mirrors and their resistors
