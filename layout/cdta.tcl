@@ -14,14 +14,14 @@ set SINK_W      1;     set SINK_L      20
 set FOLLOW_W    8;     set FOLLOW_L    20
 set SPLIT_W     5.5;   set SPLIT_L     20
 set PAIR_W      7.5;   set PAIR_L      0.5;   # four fingers of the W 30 pair device
-set CASCODE_W   8;     set CASCODE_L   0.5;   # three fingers of W 24
+set CASCODE_W   2;     set CASCODE_L   0.5
 set MIRROR_W    2;     set MIRROR_L    1
 set PMIRROR_W   0.42;  set PMIRROR_L   1
-set PCASCODE_W  4;     set PCASCODE_L  1
+set PCASCODE_W  2;     set PCASCODE_L  0.5
 set DRIVE_W     2.8;   set DRIVE_L     0.5;   # two fingers of the W 5.6 MOS degeneration
 set SOURCE_L    320;   set SOURCE_NX   11
 set INVERT_L    75;    set INVERT_NX   5
-set LEAD_W      8;     set LEAD_L      8
+set LEAD_W      7;     set LEAD_L      7
 set UNIT_W      1.5;   set UNIT_L      20
 set SHUNT_W     3;     set SHUNT_L     4;     # two fingers of W 6
 set FOLLOWIN_W  4;     set FOLLOWIN_L  1
@@ -34,8 +34,8 @@ set GATECAP_W   20;    set GATECAP_L   20
 set SWITCH_W    1;     set SWITCH_L    0.15
 set GROUP_W     0.5;   set GROUP_L     2
 set INVERTER_NW 0.5
-set VCP_W       0.42;  set VCP_L       4
-set VCN_W       0.5;   set VCN_L       2
+set VCP_W       0.42;  set VCP_L       2
+set VCN_W       0.5;   set VCN_L       16
 
 # -----------------------------------------------------------------------------
 # Drawing rules and helpers, in internal units of 5 nm
@@ -648,8 +648,8 @@ master vdiode   sky130_fd_pr__pfet_01v8_lvt  w $DIODE_W     l $DIODE_L     rotat
 master pair     sky130_fd_pr__pfet_01v8      w $PAIR_W      l $PAIR_L
 master drive    sky130_fd_pr__pfet_01v8      w $DRIVE_W     l $DRIVE_L
 master vcpdiode sky130_fd_pr__pfet_01v8_lvt  w $VCP_W       l $VCP_L
-master vcndiode sky130_fd_pr__nfet_01v8_lvt  w $VCN_W       l $VCN_L
-master cascode  sky130_fd_pr__nfet_01v8_lvt  w $CASCODE_W   l $CASCODE_L   nf 3
+master vcndiode sky130_fd_pr__nfet_01v8_lvt  w $VCN_W       l $VCN_L       rotate 1
+master cascode  sky130_fd_pr__nfet_01v8_lvt  w $CASCODE_W   l $CASCODE_L
 master mirror   sky130_fd_pr__nfet_01v8_lvt  w $MIRROR_W    l $MIRROR_L
 master pmirror  sky130_fd_pr__pfet_01v8_lvt  w $PMIRROR_W   l $PMIRROR_L
 master pcascode sky130_fd_pr__pfet_01v8_lvt  w $PCASCODE_W  l $PCASCODE_L
@@ -771,16 +771,12 @@ set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_b $j]] }
 set ROWS(sourceb) [list p [concat vss $items]]
 
-# NMOS mirrors
+# NMOS mirrors and their cascodes
 set items {}
-foreach j $SLICES { set items [concat $items [list [at $j]] [nmos_mirror $j]] }
+foreach j $SLICES { set items [concat $items [list [at $j]] [nmos_mirror $j] [cascodes $j]] }
 lappend items [at 8] {MCN vcndiode vcn vcn rcn}
 set ROWS(nmirror) [list p [concat vss $items]]
 
-# Slice cascodes
-set items {}
-foreach j $SLICES { set items [concat $items [list [at $j]] [cascodes $j]] }
-set ROWS(cascode) [list p [concat vss $items]]
 
 # Lead capacitors, the NMOS switches and the inverters
 set items {}
@@ -857,28 +853,30 @@ set ROWS(psource) [list n [concat vdd $items]]
 # wires: PMOS shunts, input followers and cascodes, then the NMOS current
 # units, output cascodes, inverting mirror and cascodes.
 set xcascodes {}
-foreach j $SLICES { lappend xcascodes [list MAQ$j pcascode xa vcp qa$j] [list MBQ$j pcascode xb vcp qb$j] }
+foreach j $SLICES { lappend xcascodes [list MAQ$j pcascode xa vcp qa$j] }
+foreach j $SLICES { lappend xcascodes [list MBQ$j pcascode xb vcp qb$j] }
 set items [concat [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt n an vdd} B {MN3 shunt cn an vdd}}] \
     [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
         A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}] \
     [list {MN4 outcasp z vn cn} {MP18 outcasp z vp kq}]]
-set ROWS(pconveyor) [list n [at 4] [concat vdd $items] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}} \
+set ROWS(pconveyor) [list n [at 5] [concat vdd $items] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}} \
     [concat vdd $xcascodes]]
 set xcascodes {}
-foreach j $SLICES { lappend xcascodes [list MAK$j cascode xa vcn ka$j] [list MBK$j cascode xb vcn kb$j] }
+foreach j $SLICES { lappend xcascodes [list MAK$j cascode xa vcn ka$j] }
+foreach j $SLICES { lappend xcascodes [list MBK$j cascode xb vcn kb$j] }
 set items [concat $nunits $punits [list {MP19 outcasn dp vcm kd} {MP14 outcasn z vcm kp} {MN8 outcasn z vcm kn} \
     {MN9 shift vn vcm gn} {MP9 shift vp vcm gp}] \
     [fingers "d A B B A d" {d {DI invn vss vss vss} A {MP12 invn kd dp rp12} B {MP13 invn kp dp rp13}}] \
     [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}] \
     $xcascodes]
-set ROWS(nconveyor) [list p [at 4] [concat vss $items]]
+set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
 
 # Row order: the tail and lead rows sit under the pairs, the
 # followers and their sinks over them; the mirrors and their resistors
 # follow, so that xa and xb are wired near the pins, and the conveyors
 # come last, beside the p, n and z pins.
 set rows {}
-foreach name {tails1 tails2 lead pairs sinks1 followers sinks2 nmirror cascode pmirror psource
+foreach name {tails1 tails2 lead pairs sinks1 followers sinks2 nmirror pmirror psource
               sourcea sourceb pconveyor nconveyor} {
     lappend rows $ROWS($name)
 }
