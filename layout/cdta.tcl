@@ -29,7 +29,7 @@ set OUTCAS_W    5;     set OUTCAS_L    1;     # four fingers of W 20
 set SHIFT_W     5;     set SHIFT_L     1;     # two fingers of W 10
 set INVN_W      1;     set INVN_L      1;     # two fingers of W 2
 set DIODE_W     1;     set DIODE_L     20
-set FILTER_W    0.5;   set FILTER_L    20
+set FILTER_W    1;     set FILTER_L    20
 set GATECAP_W   20;    set GATECAP_L   20
 set SWITCH_W    1;     set SWITCH_L    0.15
 set GROUP_W     0.5;   set GROUP_L     2
@@ -798,11 +798,13 @@ foreach j $SLICES { set segments [concat $segments [list [at $j]] [pair $j]] }
 set ROWS(pairs) [concat n $segments]
 
 # Tail array, with the filter gate capacitors beside it
-set ROWS(tails1) [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd}]] \
-    {p:vss {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} {MNC_1 gatecapn vss cbn vss}}]
+set ROWS(tails1) [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd} {MRC1_3 gatecapp vdd tg vdd}]] \
+    {p:vss {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} {MRC2_3 gatecapn vss ng vss} \
+           {MNC_1 gatecapn vss cbn vss}}]
 set ROWS(tails2) [list n [concat vdd $tailrow2 [list {MRC1_2 gatecapp vdd tg vdd} \
     {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}]] \
-    {p:vss {MNC_2 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} {MPC_2 gatecapn vss cbp vss}}]
+    {p:vss {MNC_2 gatecapn vss cbn vss} {MNC_3 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} \
+           {MPC_2 gatecapn vss cbp vss} {MPC_3 gatecapn vss cbp vss}}]
 
 # Followers, each in its own p-well tied to its source, and the split
 # follower pair MGMA, MGMB in one p-well on fm
