@@ -852,8 +852,9 @@ set ROWS(psource) [list n [concat vdd $items]]
 
 # Conveyors and the xa and xb cascodes of all slices at the top right, next
 # to the pins, so that the filter nodes on p, n, z, xa and xb see short
-# wires: PMOS shunts, input followers and cascodes, then the NMOS current
-# units, output cascodes, inverting mirror and cascodes.
+# wires: PMOS shunts, input followers and both x-output cascode groups in a
+# short row, then the NMOS current units, output cascodes and inverting
+# mirror.
 set xcascodes {}
 foreach j $SLICES { lappend xcascodes [list MAQ$j pcascode xa vcp qa$j] }
 foreach j $SLICES { lappend xcascodes [list MBQ$j pcascode xb vcp qb$j] }
@@ -861,16 +862,15 @@ set items [concat [fingers "d A B B A d" {d {DSN shunt vdd vdd vdd} A {MN2 shunt
     [fingers "d A B C D D C B A d" {d {DSP shunt vdd vdd vdd} \
         A {MP2 shunt p ap vdd} B {MP3 shunt dp ap vdd} C {MP16 shunt pb pb vdd} D {MP17 shunt kq pb vdd}}] \
     [list {MN4 outcasp z vn cn} {MP18 outcasp z vp kq}]]
+set ncascodes {}
+foreach j $SLICES { lappend ncascodes [list MAK$j cascode xa vcn ka$j] }
+foreach j $SLICES { lappend ncascodes [list MBK$j cascode xb vcn kb$j] }
 set ROWS(pconveyor) [list n [at 5] [concat vdd $items] {n {MN1 followin an gn n}} {p {MP1 followin ap gp p}} \
-    [concat vdd $xcascodes]]
-set xcascodes {}
-foreach j $SLICES { lappend xcascodes [list MAK$j cascode xa vcn ka$j] }
-foreach j $SLICES { lappend xcascodes [list MBK$j cascode xb vcn kb$j] }
+    [concat vdd $xcascodes] [concat p:vss $ncascodes]]
 set items [concat $nunits $punits [list {MP19 outcasn dp vcm kd} {MP14 outcasn z vcm kp} {MN8 outcasn z vcm kn} \
     {MN9 shift vn vcm gn} {MP9 shift vp vcm gp}] \
     [fingers "d A B B A d" {d {DI invn vss vss vss} A {MP12 invn kd dp rp12} B {MP13 invn kp dp rp13}}] \
-    [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}] \
-    $xcascodes]
+    [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
 set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
 
 # Row order: the tail and lead rows sit under the pairs, the
