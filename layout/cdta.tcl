@@ -284,6 +284,7 @@ proc plan_row {index row} {
     set places {}
     set wells {}
     set depth 110
+    set rise 0
     set nwell [expr {$kind eq "n"}]
     foreach segment [lrange $row 1 end] {
         if {[lindex $segment 0] eq "@"} {
@@ -330,6 +331,7 @@ proc plan_row {index row} {
                 lappend down [list [expr {$origin + $tx}] [lindex $nets $role] pin]
             }
             set depth [expr {max($depth, -$by1)}]
+            set rise  [expr {max($rise, $by2)}]
             set x [expr {$x + $bx2 - $bx1 + $DEVICE_GAP}]
         }
         set x [expr {$x - $DEVICE_GAP + $TAP_MARGIN}]
@@ -350,6 +352,11 @@ proc plan_row {index row} {
     set ROW($index,wells)  $wells
     set ROW($index,width)  $width
     set ROW($index,depth)  $depth
+
+    # A row under 12 um keeps all its diffusion within 15 um of the upper
+    # taps (latch-up rules LU.2, LU.3), so it needs no lower taps.
+    set ROW($index,short) [expr {$depth + $rise < 2400}]
+    if {$ROW($index,short)} { set ROW($index,down) [lsearch -all -inline -not -index 2 $down tap] }
 }
 
 # Tracks of a channel. Nets wired up from the row below take the lower
@@ -504,10 +511,16 @@ proc draw_cell {cell rows ports} {
         set y [expr {$y + $mimgap}]
 
         # Devices hang from the anchor line, just above the downward vias,
-        # with a tap strip below them and another above
-        set bottomtap [expr {$y + 60}]
-        set bottom [expr {$bottomtap - 40}]
-        set anchor [expr {$bottomtap + $TAP_HEIGHT + 120 + $ROW($c,depth)}]
+        # with a tap strip above them and, in a tall row, another below
+        if {$ROW($c,short)} {
+            set bottomtap ""
+            set bottom [expr {$y + 20}]
+            set anchor [expr {$y + 60 + $ROW($c,depth)}]
+        } else {
+            set bottomtap [expr {$y + 60}]
+            set bottom [expr {$bottomtap - 40}]
+            set anchor [expr {$bottomtap + $TAP_HEIGHT + 120 + $ROW($c,depth)}]
+        }
         set ROW($c,anchor) $anchor
         set ROW($c,bottomtap) $bottomtap
         set top $anchor
@@ -551,10 +564,10 @@ proc draw_cell {cell rows ports} {
             if {$segkind eq "n"} {
                 rect nwell $x1 $bottom $x2 [expr {$tapy + $TAP_HEIGHT + 40}]
                 tap n [expr {$x1 + 40}] [expr {$x2 - 40}] $tapy
-                tap n [expr {$x1 + 40}] [expr {$x2 - 40}] $bottomtap
+                if {$bottomtap ne ""} { tap n [expr {$x1 + 40}] [expr {$x2 - 40}] $bottomtap }
             } else {
                 tap p [expr {$x1 + 40}] [expr {$x2 - 40}] $tapy
-                tap p [expr {$x1 + 40}] [expr {$x2 - 40}] $bottomtap
+                if {$bottomtap ne ""} { tap p [expr {$x1 + 40}] [expr {$x2 - 40}] $bottomtap }
             }
         }
     }
