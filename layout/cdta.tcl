@@ -20,7 +20,7 @@ set PMIRROR_W   0.42;  set PMIRROR_L   1
 set PCASCODE_W  2;     set PCASCODE_L  0.5
 set DRIVE_W     2.8;   set DRIVE_L     0.5;   # two fingers of the W 5.6 MOS degeneration
 set SOURCE_L    320;   set SOURCE_NX   11
-set INVERT_L    75;    set INVERT_NX   5
+set INVERT_L    40;    set INVERT_NX   3
 set LEAD_W      7;     set LEAD_L      7
 set UNIT_W      1.5;   set UNIT_L      20
 set SHUNT_W     3;     set SHUNT_L     4;     # two fingers of W 6
