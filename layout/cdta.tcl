@@ -865,9 +865,9 @@ set ROWS(psource) [list n [concat vdd $items]]
 
 # Conveyors and the xa and xb cascodes of all slices at the top right, next
 # to the pins, so that the filter nodes on p, n, z, xa and xb see short
-# wires: PMOS shunts, input followers and both x-output cascode groups in a
-# short row, then the NMOS current units, output cascodes and inverting
-# mirror.
+# wires: the PMOS shunts, input followers and both x-output cascode groups
+# in a short top row, over the NMOS current units, output cascodes and
+# inverting mirror, so that each follower loop closes through one channel.
 set xcascodes {}
 foreach j $SLICES { lappend xcascodes [list MAQ$j pcascode xa vcp qa$j] }
 foreach j $SLICES { lappend xcascodes [list MBQ$j pcascode xb vcp qb$j] }
@@ -886,13 +886,12 @@ set items [concat $nunits $punits [list {MP19 outcasn dp vcm kd} {MP14 outcasn z
     [fingers "d A B d" {d {RDI invertstrip vss vss} A {RP12 invert vss rp12} B {RP13 invert vss rp13}}]]
 set ROWS(nconveyor) [list p [at 5] [concat vss $items]]
 
-# Row order: the tail and lead rows sit under the pairs, the
-# followers and their sinks over them; the mirrors and their resistors
-# follow, so that xa and xb are wired near the pins, and the conveyors
-# come last, beside the p, n and z pins.
+# Row order: the tail and lead rows sit under the pairs, the followers and
+# their sinks over them, then the mirrors and their resistors, and the
+# conveyors come last, beside the pins.
 set rows {}
 foreach name {tails1 tails2 lead pairs sinks1 followers sinks2 nmirror pmirror psource
-              sourcea sourceb pconveyor nconveyor} {
+              sourcea sourceb nconveyor pconveyor} {
     lappend rows $ROWS($name)
 }
 
