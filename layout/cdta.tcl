@@ -774,7 +774,6 @@ set nunits [fingers "d A B P B d A Q A B d" {d {DN unit vss vss vss} \
 set punits [fingers "d A B P B d A Q A B d" {d {DPU unit vss vss vss} \
     A {MP6 unit ap cbp vss} B {MP15 unit pb cbp vss} P {MP5 unit icdp icdp vss} Q {MP10 unit gp cbp vss}}]
 
-
 # Source resistors of the NMOS mirrors, side A then side B
 set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [source_resistors_a $j]] }
@@ -789,7 +788,6 @@ set items {}
 foreach j $SLICES { set items [concat $items [list [at $j]] [nmos_mirror $j] [cascodes $j]] }
 lappend items [at 8] {MCN vcndiode vcn vcn rcn}
 set ROWS(nmirror) [list p [concat vss $items]]
-
 
 # Lead capacitors, the NMOS switches and the inverters
 set items {}
@@ -828,9 +826,8 @@ foreach j $SLICES {
 lappend segments [at 8] {fm {MGMA split vdd z fm} {MGMB split vdd vcm fm}} {vss {DF2 follow vss vss vss}}
 set ROWS(followers) [concat i $segments]
 
-# Follower sinks in two rows, with the NMOS reference diode MR3, the sink
-# of the split follower MGMS and MCS,
-# then the filter resistors
+# Follower sinks in two rows, with the NMOS reference diode MR3, the split
+# follower's sink MGMS, MCS and the filter resistors
 set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss}]
 foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j a]] }
 set items [concat $items [list [at 8] {MR3_2 sink nr nr vss}] [fingers "S S S S S S S S" {S {MGMSa sink fm ng vss}}] \
