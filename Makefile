@@ -36,7 +36,7 @@ typical: netlists
 # Each run goes on through a missed row and fails at the end.
 RUNS     := build/runs
 SIM_JOBS ?= 8
-BLOCKS   := startup buffer_loop cell_loop
+BLOCKS   := startup buffer_loop gm_tracking
 CROSSED  := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 
 offsets: netlists

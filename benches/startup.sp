@@ -1,102 +1,131 @@
-* Jorpass bias start-up
+* Jorpass bias start-up, loaded by the filter's cells
 * =============================================================================
-* startup.sp : bias start-up, supply ramp then three enables
+* startup.sp : start-up of the reference and every filtered cell current
 * =============================================================================
+* The filter's blocks are placed at this deck's top level. The supply ramps
+* up with en high, then en is toggled three times. In every phase the
+* reference current and, in each cell, the current of the tail reference
+* diode and of the active conveyor's bias diode must come within 5% of their
+* values at the end of the first enable and stay there. The figure is the longest time from
+* an en edge over all of them.
 
 .param ramp = 10u
 .param edge = 100n
+.param code = 8
 
 * -----------------------------------------------------------------------------
-* Supply, enable and trim
+* Supply, references, enable and trim
 * -----------------------------------------------------------------------------
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-ven en_src 0 pwl(0 0 {ramp} {vdd}
-+                50u {vdd}   {50u + edge} 0
-+                90u 0       {90u + edge} {vdd}
-+                130u {vdd}  {130u + edge} 0
-+                170u 0      {170u + edge} {vdd})
-ren en_src en 1k
+vdd    vdd    0   pwl(0 0 {ramp} {vdd})
+vvss   vss    0   0
+vcm    vcm    0   pwl(0 0 {ramp} {vdd/2})
+ven    en_s   0   pwl(0 0 {ramp} {vdd}
++                     50u {vdd}   {50u + edge} 0
++                     90u 0       {90u + edge} {vdd}
++                     130u {vdd}  {130u + edge} 0
++                     170u 0      {170u + edge} {vdd})
+rten   en_s   en  1k
+vtrim0 trim0  0   0
+vtrim1 trim1  0   0
+vtrim2 trim2  0   0
+vtrim3 trim3  0   pwl(0 0 {ramp} {vdd})
+vbase  in     0   pwl(0 0 {ramp} {vdd/2})
 
-xbias vdd 0 en 0 0 0 vdd iota1 iota2 iota3 iota4 icdn1 icdp2 icdp3 icdp4 ibuf bias
-
 * -----------------------------------------------------------------------------
-* Loads as in the next stages
+* Filter and load
 * -----------------------------------------------------------------------------
-xl1 iota1 iota1 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xl2 iota2 iota2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xl3 iota3 iota3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xl4 iota4 iota4 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xl5 icdn1 icdn1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl6 icdp2 icdp2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl7 icdp3 icdp3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl8 icdp4 icdp4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl9 ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.include ../spice/jorpass_core.spice
+cload  out    0   1p
+rload  out    0   100k
 
 .control
-* The run starts unpowered with uic, because the operating point with every
-* source at 0 V does not converge at ss_cold.
-save @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+set probes = ( @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
++ @m.x1.xms1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x3.xms1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xmn5.msky130_fd_pr__nfet_01v8[id] @m.x2.xmp5.msky130_fd_pr__nfet_01v8[id]
++ @m.x3.xmp5.msky130_fd_pr__nfet_01v8[id] @m.x4.xmp5.msky130_fd_pr__nfet_01v8[id] )
+.endc
+
+.control
+save $probes
 tran 10n 210u 0 20n uic
 
 * -----------------------------------------------------------------------------
-* Reference current at the end of the first enable
+* Settling of each probe in each enable
 * -----------------------------------------------------------------------------
-let iref = @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
-let iref_typ = 1.03e-6
+* Design currents at tt, 27 C, code 8, in the order of the probes. A value
+* at the end of the first enable below half the design current, or a
+* phase that ends outside the 5% band, is charged the whole phase, so a dead
+* or restart-less bias reads as a large settle_us. The first phase starts
+* where the supply ramp ends. Measure results go to /dev/null.
+let typical = vector(9) * 0
+let typical[0] = 1.03e-6
+let typical[1] = 4.55e-6
+let typical[2] = 4.55e-6
+let typical[3] = 3.25e-6
+let typical[4] = 0.65e-6
+let typical[5] = 6.98e-6
+let typical[6] = 6.98e-6
+let typical[7] = 6.98e-6
+let typical[8] = 6.98e-6
+let start = vector(3)
+let start[0] = 9u
+let start[1] = 90u
+let start[2] = 170u
+let settle = 0
+let index = 0
+foreach probe $probes
+  let current = abs($probe)
+  let value_end = -1
+  meas tran value_end find current at=49.9u > /dev/null
+  if value_end lt 0.5 * typical[index]
+    let settle = 39.9u
+  else
+    let deviation = abs(current / value_end - 1)
+    let phase = 0
+    while phase lt 3
+      let t_edge = start[phase]
+      let t_end = t_edge + 39.9u
+      let t_from = t_edge
+      if phase eq 0
+        let t_end = 49.9u
+        let t_from = 0
+      end
+      let dev_end = -1
+      meas tran dev_end find deviation at=$&t_end > /dev/null
+      let t_in = -1
+      if dev_end ge 0
+        if dev_end lt 0.05
+          meas tran t_in when deviation=0.05 cross=last from=$&t_from to=$&t_end > /dev/null
+        else
+          let t_in = t_end
+        end
+      end
+      if t_in lt 0
+        let settle = -1
+        break
+      end
+      let taken = t_in - t_edge
+      if taken gt settle
+        let settle = taken
+      end
+      let phase = phase + 1
+    end
+  end
+  if settle lt 0
+    break
+  end
+  let taken_us = settle * 1e6
+  let end_ua = value_end * 1e6
+  echo "probe $&index: $probe ends the first enable at $&end_ua uA, worst so far $&taken_us us"
+  let index = index + 1
+end
+
 let iref_end = -1
-meas tran iref_end find iref at=49.9u > /dev/null
+meas tran iref_end find @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id] at=49.9u > /dev/null
 if iref_end gt 0
   let iref_ua = iref_end * 1e6
   echo "iref_ua = $&iref_ua"
-end
-
-* -----------------------------------------------------------------------------
-* Settling of each enable
-* -----------------------------------------------------------------------------
-* A phase that ends outside the 5% band is charged its whole length, so a
-* reference that fails to restart reads as a large settle_us. Measure
-* results go to /dev/null, so only settle_us and iref_ua are printed.
-let settle = -1
-if iref_end ge 0.5 * iref_typ
-  let deviation = abs(iref / iref_end - 1)
-  let start = vector(3)
-  let start[0] = 9u
-  let start[1] = 90u
-  let start[2] = 170u
-  let settle = 0
-  let phase = 0
-  while phase lt 3
-    let t_edge = start[phase]
-    let t_end = t_edge + 39.9u
-    if phase = 0
-      let t_end = 49.9u
-      let t_from = 0
-    else
-      let t_from = t_edge
-    end
-    let dev_end = -1
-    meas tran dev_end find deviation at=$&t_end > /dev/null
-    let t_in = -1
-    if dev_end ge 0
-      if dev_end lt 0.05
-        meas tran t_in when deviation=0.05 cross=last from=$&t_from to=$&t_end > /dev/null
-      else
-        let t_in = t_end
-      end
-    end
-    if t_in lt 0
-      let settle = -1
-      break
-    end
-    let taken = t_in - t_edge
-    if taken lt 0
-      let taken = 0
-    end
-    if taken gt settle
-      let settle = taken
-    end
-    let phase = phase + 1
-  end
 end
 if settle ge 0
   let settle_us = settle * 1e6

@@ -2,8 +2,11 @@
 Jorpass design notes
 =====================
 
-Each failure met while the first cut was designed is kept here with its
-cause and its fix, by block.
+Each failure met while the cells were designed is kept here with its cause
+and its fix, by block. Sections 1 to 6 belong to the first cut, which is the
+design in the tree. Section 7 belongs to the second cut, which is kept in the
+history (the commit "Second cut of the cells") and taken back out by the
+commit after it, for the reasons given in 7.5 and 7.6.
 
 1 Transconductor (cdta)
 =======================
@@ -192,6 +195,15 @@ cause and its fix, by block.
    85 C still fails on about a quarter of the codes in a stand-alone
    operating point test, so the margin is thin.
 
+5.6 Probe table of the start-up bench
+   The first loaded start-up run charged every cell current the whole
+   phase (39.9 us), because 'vector(9)' in the control language counts
+   0 to 8 rather than giving zeros, so the half-typical check compared each
+   current with 0.5 A and more. The table of design currents now starts
+   from 'vector(9) * 0'. The same slip voids the 39.9 us read on the second
+   cut in 7.5, whose filtered lines were nevertheless shown slow by their
+   node voltages.
+
 6 Filter
 ========
 
@@ -222,3 +234,61 @@ cause and its fix, by block.
    the first enable, 12 mV after the second, whose nodes had no time to
    drift). The recovery needs each z node held at vcm while settle is high.
    Open.
+
+7 Second cut (in the history, not in the tree)
+==============================================
+
+7.1 Resistor degeneration broke the trim
+   With poly degeneration from a common tail, Gm grew only as the cube root
+   of the tail current, and the 16 codes spanned 90.8 to 101.1 kHz. Split
+   tails with triode-PMOS degeneration, gated from a follower at the mean of
+   z and vcm, give Gm proportional to current (slice Gm 3.757 uS at tt).
+
+7.2 Triode degeneration drifted with temperature
+   With its gates at the exact mean of the pair gates, gm R spread 7.9% over
+   0 to 85 C, because the slope factor of pfet_01v8 falls from 2.28 to 1.88.
+   Running the midpoint follower denser gives a near-PTAT step on those
+   gates and 1.98% at tt (2.5% at ss_cold, 2.8% at ff_hot). Still open
+   against the 1% project row.
+
+7.3 Cascodes and conveyor loops
+   Low-voltage cascodes with gates on vcm went into triode at ff_hot, so
+   replica lines vcn and vcp now bias them. Cascodes of W 24 um put 0.5 pF on
+   n1 (21 slice outputs) and the lone-cell loop had 37 deg. W 2 um gives
+   60 deg on the schematic and 50 deg on the extracted cell.
+
+7.4 Trim and settle timer in the bias
+   Strong-inversion units of 44 um2 gave 0.5% mismatch, and 63 um2 (three
+   L 20 um devices in series) give 0.3%. lvt cascodes keep the unit drains
+   at 0.55 V, so the law follows (47 + code)/(62 - code) within 0.07% and
+   spans 1.739. The settle timer ramp first ran from the kicked reference
+   gate and fell 0.7 us after each enable; it now runs from pb through a
+   switch opened by a replica comparator.
+
+7.5 Filtered lines too slow at start-up
+   With the bias loaded by four cells, each cell's tail line (about 15 pF of
+   filter and mirror gates) is charged by the 0.65 uA iota current, and the
+   sink line behind it (about 30 pF) by 0.65 uA through the NMOS reference.
+   At tt the tail line is still 0.2 V from its value when settle falls
+   (6 us after en), and the sink line takes 40 us. The filter then leaves
+   its operating point after the first enable (z1 at 1.74 V 20 us after the
+   edge, en_toggle deck at tt). A settle timer three times longer did not
+   help, because the lines are slewing, not filtering. Open: a larger
+   reference current into the sink line, smaller filter capacitors on the
+   lines whose noise is common to both pair halves, and a settle window
+   timed on the cells' lines.
+
+7.6 Operating point at ff_hot and run time
+   With the new bias and the four new cells, Newton, gmin and source
+   stepping fail at ff_hot in every filter bench, although the cells alone
+   and the filter with a stand-in bias converge there. The cell has 328
+   devices, and a transient bench of the whole filter takes about four times
+   as long as with the first cut (thd above 10 minutes of CPU at tt on a
+   loaded machine), over the 3 minute bench budget. Open.
+
+7.7 Layout wiring on the conveyor inputs
+   The first drawn cell put 111 to 121 fF on p and n and up to 320 fF on xa
+   and xb, and the lone-cell loop fell from 60 to 44 deg. Conveyors beside
+   the pins, signal tracks alone and spaced spines brought it to 50 deg.
+   Magic counts the bends of a snaked res_high_po, so its segment length is
+   fitted to the extraction.

@@ -8,7 +8,9 @@ Jorpass design review
 The plan was reviewed before design by reviewers who had no part in it, by
 reading and calculation. A second reading of the plan and the specification
 added cases A1 and A2, and cases B1 and B2 were found while the first-cut
-benches were written. The table below gives each finding with its failing
+benches were written. Cases R12 to R16 come from the second review, after
+the first cut. The second cut of the cells, which answers most of them, is
+kept in the history and not in the tree (design notes, section 7). The table below gives each finding with its failing
 case, its severity, the fix and the test or run that covers it. A run named
 here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
 
@@ -61,7 +63,8 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
        fc found by bisection to 0.01%.
      - ``trim`` at every corner and with 10 mismatch samples at tt: steps of
        3.05% to 3.66% in nine samples, the tenth refused by the operating
-       point check (R7). The 300-sample run outside CI is not run yet.
+       point check (R7). ``make trim-mismatch`` runs 300 samples at tt and
+       judges the mean plus 3 sigma of the largest step (see section 2).
    * - R5
      - A start-up that kicks once and never re-arms reads 0 us when settling
        is measured to its own final value, and a dead filter passes
@@ -73,7 +76,10 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - ``startup`` at every corner (2.2 to 2.7 us), and the planted fault
        ``tests/faults/startup_no_rearm.patch``, which fails bias_startup at
        tt and ss_cold (at ff_hot leakage restarts the faulty reference in
-       10.9 us). The whole-filter en toggle run is not run yet.
+       10.9 us). The startup bench now loads the bias with the filter's
+       cells and reads every cell's bias diode too (9.5 us at tt). The
+       whole-filter run with en toggled 0, 1, 0, 1 is the ``en_toggle``
+       bench (rows restart_offset and restart_gain, see R15).
    * - R6
      - A failed operating point silently becomes the state 10 us after
        power-up, with z nodes hundreds of mV off and a healthy reference.
@@ -88,7 +94,9 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - Unused conveyors unbiased, conveyor mirrors matched to 0.5%.
      - ``op_check.inc`` prints z1 to z4 minus vcm in every run. Mismatch
        sample 3 at tt leaves z4 454 mV off vcm, so the case holds and the
-       mismatch rows are pending. The 100-seed run is not run yet.
+       mismatch rows are pending. ``make offsets`` (100 samples at tt, mid-scale
+       code) gives z4 a mean of -9.4 mV and a sigma of 33.3 mV, so |mean| +
+       3 sigma is 109 mV against 50 mV and the case holds on the first cut.
    * - R8
      - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
      - moderate
@@ -115,6 +123,46 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - D = 2.5.
      - ``thd`` at every corner: -42.1 to -47.0 dBc at 100 mVpp, -33.9 to
        -37.2 dBc at 200 mVpp (stretch). ``noise`` as for R1.
+   * - R12
+     - The model leaves out the cells' delay. At 25 ns per cell the
+       transistors sit 0.54 dB above a delay-free model near 112 kHz.
+     - serious
+     - The model takes each cell's gm with its excess phase, Cp and the
+       corner's MIM values.
+     - Not built yet (model rows pending).
+   * - R13
+     - A bias-line filter of 3 Mohm into 5 pF adds more noise at 100 kHz
+       than the diode it hides.
+     - serious
+     - The filter's own noise counts (R C^2 of about 10 Mohm pF^2 or more).
+     - Built in the second cut (triode NMOS of 0.1 to 0.3 Mohm into 10 pF,
+       R C^2 near 28 Mohm pF^2), which reads 118.5 uVrms at tt and
+       145.4 uVrms at ff_hot on the schematic with a bias group of 2.3 uVrms.
+       The first cut in the tree has no filters.
+   * - R14
+     - Scaling every capacitor and gm by k breaks the current limit when
+       the cells take 330 uA.
+     - serious
+     - Cells within 260 uA at tt; ``supply`` prints k_max.
+     - ``supply`` prints the current of each block and k_max: 1.59 on the
+       first cut at tt (212 uA of cells), 1.98 on the second cut (173 uA).
+   * - R15
+     - Filtered bias lines settle in tens of microseconds, unseen by a start-up
+       bench on the bias alone, and the en toggle run had no time limit.
+     - serious
+     - Bypass switches on settle, a start-up bench loaded by the cells, and
+       an en toggle run judged 20 us after each enable.
+     - ``startup`` loads the bias with the whole filter. ``en_toggle``
+       (project rows restart_offset and restart_gain) reads 683 mV and
+       0.98 dB at tt on the first cut after the first enable, so both rows
+       are pending. On the second cut the filtered lines are still slewing
+       when settle falls (design notes 7.5).
+   * - R16
+     - One leaf at 7:7:5:1 currents cannot match densities in every cell.
+     - serious
+     - Seven unit slices in groups of 1, 2 and 4 selected by s1, s2, s4.
+     - Built in the second cut, where gm R spreads by 1.98% at tt over 1, 5
+       and 7 slices and codes 0, 8, 15 (gm_tracking). Not in the tree.
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at
@@ -133,8 +181,10 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - moderate
      - A configuration of kind analog for the drawn cdta, and the extracted
        netlist in all four positions of every filter deck.
-     - Not built yet. The layout is the next step, and the open item is
-       listed in ``signoff/pending``.
+     - The second cut has ``layout/cdta.tcl`` and ``signoff/cdta.toml``
+       (DRC clean, LVS match on 328 devices, the planted missing body tie
+       caught by LVS), kept in the history with the cells it draws. In the
+       tree no configuration covers a drawn cell, and the item is pending.
    * - B1
      - The planned init line ``optran 0 0 0 100n 10u 0`` skips Newton, gmin
        and source stepping and always takes the transient operating point.
