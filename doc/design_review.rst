@@ -201,3 +201,36 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
        operating point per trim code in the fc search (design notes 5.5).
      - Every bench of the sign-off run converges at every corner. The
        margin is thin and is not covered by a test of its own.
+
+2 Runs outside CI
+=================
+
+The runs below are make targets, too long for CI. They were run on the first
+cut, the design in the tree, on a machine shared with other simulations.
+Each line names the target that made its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Target
+     - Run
+     - Result
+   * - ``make offsets``
+     - Operating point of 100 mismatch samples at tt, mid-scale code (R7).
+     - z1 to z3 and out: mean size plus 3 sigma of 16 to 21 mV. z4: mean
+       -9.4 mV, sigma 33.3 mV, mean size plus 3 sigma 109 mV against
+       50 mV, worst sample -125 mV (sample 3). Not met.
+   * - ``make trim-mismatch``
+     - Trim bench on 300 mismatch samples at tt (R4).
+     - Not completed: stopped after 40 of the 300 samples, because each
+       sample takes about 30 s of one core and the machine was shared. No
+       figure is recorded.
+   * - ``make crossings``
+     - startup, buffer_loop and gm_tracking at ss_hot (1.7 V, 85 C),
+       ff_cold (1.9 V, 0 C), ff_hot_low_supply (1.7 V, 85 C), and ss_cold
+       and ff_hot with the passives at the opposite extreme.
+     - startup 8.2 to 11.4 us, met everywhere. buffer_loop 71.2 to
+       85.3 deg at four points; at ff_hot_passives_high the whole
+       filter's operating point fails (B2), so no figure. gm_tracking
+       15.2% to 18.8%, missed everywhere, as at the locked corners.
