@@ -234,3 +234,11 @@ Each line names the target that made its figures.
        85.3 deg at four points; at ff_hot_passives_high the whole
        filter's operating point fails (B2), so no figure. gm_tracking
        15.2% to 18.8%, missed everywhere, as at the locked corners.
+   * - ``make crossings``
+     - fc bench (trim code picked at 27 C) over vdd 1.7, 1.8, 1.9 V, 0, 27
+       and 85 C and tt, ss, ff, with typical passives.
+     - 25 of 27 points give a figure. Trimmed error 0.5% to 2.3% at 27 C,
+       3.8% to 6.5% at 0 C and 11.1% to 13.7% at 85 C (worst ff, 1.7 V),
+       so fc_trimmed is missed at 85 C at every process and supply, from
+       the gm R drift of the first cut. At ss, 0 C, 1.8 and 1.9 V the
+       whole filter's operating point fails (B2), so no figure.
