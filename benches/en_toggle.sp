@@ -6,11 +6,11 @@
 * a 500 kHz carrier of 100 mVpp at the output throughout. 20 us after each
 * rising edge the mean of z1 to z4 and out must lie within 60 mV of vcm, and
 * the carrier gain must be within 0.1 dB of its value at the end of the first
-* enable. The code is mid-scale, because only the change of the gain counts.
+* enable. The code is mid-scale (trim3 high), because only the change of the
+* gain counts.
 
 .param ramp = 10u
 .param edge = 100n
-.param code = 8
 
 * -----------------------------------------------------------------------------
 * Supply, enable, trim and source

@@ -6,12 +6,11 @@
 * up with en high, then en is toggled three times. In every phase the
 * reference current and, in each cell, the current of the tail reference
 * diode and of the active conveyor's bias diode must come within 5% of their
-* values at the end of the first enable and stay there. The figure is the longest time from
-* an en edge over all of them.
+* values at the end of the first enable and stay there. The figure is the
+* longest time from an en edge over all of them.
 
 .param ramp = 10u
 .param edge = 100n
-.param code = 8
 
 * -----------------------------------------------------------------------------
 * Supply, references, enable and trim
@@ -47,6 +46,8 @@ set probes = ( @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
 .endc
 
 .control
+* The run starts unpowered with uic, because the operating point with every
+* source at 0 V does not converge at ss_cold.
 save $probes
 tran 10n 210u 0 20n uic
 
