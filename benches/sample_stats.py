@@ -4,8 +4,10 @@
 # =============================================================================
 """Reads one figure from every sample's run.log of a signoff sim run and
 prints its mean, sigma, |mean| + 3 sigma and worst sample. With --max, exits
-1 when |mean| + 3 sigma is over the bound. Any sample without the figure, or
-with a line that does not parse, fails the whole run."""
+1 when |mean| + 3 sigma is over the bound. A sample that printed no figure
+(a run refused by its operating point check) is named and fails the run,
+after the spread of the others is printed. A figure that does not parse
+fails at once."""
 
 import argparse
 import math
@@ -17,11 +19,14 @@ LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def read_figure(log, figure):
+    """The figure's value, or None when the run printed none."""
     values = []
     for line in log.read_text().splitlines():
         match = LINE.match(line)
         if match and match.group(1) == figure:
             values.append(float(match.group(2)))
+    if not values:
+        return None
     if len(values) != 1:
         raise ValueError(f"{log}: {len(values)} values of {figure}, expected one")
     if not math.isfinite(values[0]):
@@ -30,10 +35,14 @@ def read_figure(log, figure):
 
 
 def collect(folder, figure):
+    """{sample: value} of the samples with a figure, and the names of those without."""
     logs = sorted(pathlib.Path(folder).glob("*_sample_*/run.log"))
-    if len(logs) < 2:
-        raise ValueError(f"{folder}: {len(logs)} sample logs, at least two needed")
-    return {log.parent.name: read_figure(log, figure) for log in logs}
+    read = {log.parent.name: read_figure(log, figure) for log in logs}
+    values = {name: value for name, value in read.items() if value is not None}
+    missing = sorted(name for name, value in read.items() if value is None)
+    if len(values) < 2:
+        raise ValueError(f"{folder}: {len(values)} samples with {figure}, at least two needed")
+    return values, missing
 
 
 def spread(values):
@@ -50,7 +59,7 @@ def main(argv=None):
     parser.add_argument("--max", type=float, help="bound on |mean| + 3 sigma")
     args = parser.parse_args(argv)
     try:
-        by_sample = collect(args.folder, args.figure)
+        by_sample, missing = collect(args.folder, args.figure)
     except (OSError, ValueError) as error:
         print(f"sample_stats: {error}", file=sys.stderr)
         return 2
@@ -58,10 +67,14 @@ def main(argv=None):
     worst = max(by_sample, key=lambda name: abs(by_sample[name]))
     print(f"{args.figure}: {len(by_sample)} samples, mean {mean:.4g}, sigma {sigma:.4g}, "
           f"|mean| + 3 sigma {bound:.4g}, worst {by_sample[worst]:.4g} in {worst}")
+    status = 0
+    if missing:
+        print(f"{args.figure}: no figure in {len(missing)} samples: {' '.join(missing)}")
+        status = 1
     if args.max is not None and bound > args.max:
         print(f"{args.figure}: |mean| + 3 sigma {bound:.4g} is over {args.max:g}")
-        return 1
-    return 0
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -223,9 +223,11 @@ Each line names the target that made its figures.
        50 mV, worst sample -125 mV (sample 3). Not met.
    * - ``make trim-mismatch``
      - Trim bench on 300 mismatch samples at tt (R4).
-     - Not completed: stopped after 40 of the 300 samples, because each
-       sample takes about 30 s of one core and the machine was shared. No
-       figure is recorded.
+     - 276 of 300 samples give a figure. The largest step has a mean of
+       3.38% and a sigma of 0.21%, so the mean plus 3 sigma is 4.02%
+       against 3.95%, and the worst sample reads 3.72%. The other 24
+       samples are refused by the operating point check (z nodes off vcm,
+       R7). Not met.
    * - ``make crossings``
      - startup, buffer_loop and gm_tracking at ss_hot (1.7 V, 85 C),
        ff_cold (1.9 V, 0 C), ff_hot_low_supply (1.7 V, 85 C), and ss_cold

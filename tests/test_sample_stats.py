@@ -20,7 +20,8 @@ def write_samples(folder, values, figure="dz4_mv"):
 def test_known_spread(tmp_path, capsys):
     # mean 2, sample sigma 10, |mean| + 3 sigma 32
     write_samples(tmp_path, [-8.0, 12.0, -8.0, 12.0, 2.0 + 0.0])
-    values = sample_stats.collect(tmp_path, "dz4_mv")
+    values, missing = sample_stats.collect(tmp_path, "dz4_mv")
+    assert missing == []
     mean, sigma, bound = sample_stats.spread(list(values.values()))
     assert mean == pytest.approx(2.0)
     assert sigma == pytest.approx(10.0)
@@ -41,15 +42,26 @@ def test_worst_in_both_orders(tmp_path, capsys, values):
     assert "worst 9 in tt_sample_" in capsys.readouterr().out
 
 
-def test_missing_figure_fails(tmp_path):
+def test_missing_figure_fails(tmp_path, capsys):
+    # a refused sample fails the run, and the others are still summed
+    write_samples(tmp_path, [1.0, 2.0, 3.0])
+    (tmp_path / "tt_sample_2" / "run.log").write_text("iref_ua = 1.03\n")
+    assert sample_stats.main([str(tmp_path), "dz4_mv"]) == 1
+    out = capsys.readouterr().out
+    assert "2 samples, mean 2," in out
+    assert "no figure in 1 samples: tt_sample_2" in out
+
+
+def test_too_few_figures_fail(tmp_path):
     write_samples(tmp_path, [1.0, 2.0])
     (tmp_path / "tt_sample_2" / "run.log").write_text("iref_ua = 1.03\n")
     assert sample_stats.main([str(tmp_path), "dz4_mv"]) == 2
 
 
-def test_garbled_value_fails(tmp_path):
-    write_samples(tmp_path, [1.0, 2.0])
-    (tmp_path / "tt_sample_1" / "run.log").write_text("dz4_mv = nan\n")
+@pytest.mark.parametrize("text", ["dz4_mv = nan\n", "dz4_mv = 1.5e\n", "dz4_mv = 1\ndz4_mv = 2\n"])
+def test_garbled_value_fails(tmp_path, text):
+    write_samples(tmp_path, [1.0, 2.0, 3.0])
+    (tmp_path / "tt_sample_1" / "run.log").write_text(text)
     assert sample_stats.main([str(tmp_path), "dz4_mv"]) == 2
 
 

@@ -46,6 +46,7 @@ The table below gives the state of the first cut on transistors, which is the de
 | z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 683 mV | 683 mV | tt | en_toggle | schematic | signoff run |
 | 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.98 dB | 3.32 dB | ss_cold | en_toggle | schematic | signoff run |
 | z4 offset, mismatch, 100 samples, mid-scale code (project run) | mean size plus 3 sigma at most 50 mV | 109 mV | | | offsets | schematic | make offsets |
+| largest trim step, mismatch, 300 samples (project run) | mean plus 3 sigma below 3.95 % | 4.02 % in 276 samples, 24 refused | | | trim | schematic | make trim-mismatch |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
 A second cut of the cells (seven-slice cdta with filtered bias lines, the ratio trim of strong-inversion units with a settle timer in the bias, and the cdta drawn by `layout/cdta.tcl`, DRC clean and LVS matched) is kept in the history under the commit "Second cut of the cells" and taken out of the tree by the commit after it. A whole `signoff run` of its schematics (with the settle timer three times longer) read 118.5 uVrms of noise at tt and 101 uVrms at ss_cold, a trimmed corner error of 2.5% at tt and 8.7% at ss_cold 85 C, and -50.4 dBc of THD at 100 mVpp at tt, and gave no figure at ff_hot. Its filtered bias lines still slew when settle falls after the first enable, and the whole filter's operating point fails at ff_hot with the new bias (design notes 7.5 and 7.6), so it does not yet replace the first cut.
