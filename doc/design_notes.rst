@@ -200,9 +200,9 @@ commit after it, for the reasons given in 7.5 and 7.6.
    phase (39.9 us), because 'vector(9)' in the control language counts
    0 to 8 rather than giving zeros, so the half-typical check compared each
    current with 0.5 A and more. The table of design currents now starts
-   from 'vector(9) * 0'. The same slip voids the 39.9 us read on the second
-   cut in 7.5, whose filtered lines were nevertheless shown slow by their
-   node voltages.
+   from 'vector(9) * 0'. The same slip voided the first loaded start-up
+   figures of the second cut, so 7.5 rests on the node voltages of its
+   filtered lines instead.
 
 6 Filter
 ========
