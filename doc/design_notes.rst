@@ -280,8 +280,12 @@ commit after it, for the reasons given in 7.5 and 7.6.
 
 7.6 Operating point at ff_hot and run time
    With the new bias and the four new cells, Newton, gmin and source
-   stepping fail at ff_hot in every filter bench, although the cells alone
-   and the filter with a stand-in bias converge there. The cell has 328
+   stepping fail at ff_hot in every filter bench. The cause is the z node
+   hold added to the filter (a transmission gate from each z node to vcm,
+   closed while settle is high): without it the ac bench converges at
+   ff_hot (-0.105 dB at 500 kHz, 48.5 dB at 25 kHz). The hold needs another
+   form, for example switches inside the cells held open by the operating
+   point. The cell has 328
    devices, and a transient bench of the whole filter takes about four times
    as long as with the first cut (thd above 10 minutes of CPU at tt on a
    loaded machine), over the 3 minute bench budget. Open.

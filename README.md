@@ -49,7 +49,7 @@ The table below gives the state of the first cut on transistors, which is the de
 | largest trim step, mismatch, 300 samples (project run) | mean plus 3 sigma below 3.95 % | 4.02 % in 276 samples, 24 refused | | | trim | schematic | make trim-mismatch |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-A second cut of the cells (seven-slice cdta with filtered bias lines, the ratio trim of strong-inversion units with a settle timer in the bias, and the cdta drawn by `layout/cdta.tcl`, DRC clean and LVS matched) is kept in the history under the commit "Second cut of the cells" and taken out of the tree by the commit after it. A whole `signoff run` of its schematics (with the settle timer three times longer) read 118.5 uVrms of noise at tt and 101 uVrms at ss_cold, a trimmed corner error of 2.5% at tt and 8.7% at ss_cold 85 C, and -50.4 dBc of THD at 100 mVpp at tt, and gave no figure at ff_hot. Its filtered bias lines still slew when settle falls after the first enable, and the whole filter's operating point fails at ff_hot with the new bias (design notes 7.5 and 7.6), so it does not yet replace the first cut.
+A second cut of the cells (seven-slice cdta with filtered bias lines, the ratio trim of strong-inversion units with a settle timer in the bias, and the cdta drawn by `layout/cdta.tcl`, DRC clean and LVS matched) is kept in the history under the commit "Second cut of the cells" and taken out of the tree by the commit after it. A whole `signoff run` of its schematics (with the settle timer three times longer) read 118.5 uVrms of noise at tt and 101 uVrms at ss_cold, a trimmed corner error of 2.5% at tt and 8.7% at ss_cold 85 C, and -50.4 dBc of THD at 100 mVpp at tt, and gave no figure at ff_hot. Its filtered bias lines still slew when settle falls after the first enable, and the z node hold switches added to the filter stop its operating point from converging at ff_hot (design notes 7.5 and 7.6), so it does not yet replace the first cut.
 
 At tt the noise bench splits the output noise by where it enters: 82, 79, 49 and 23 uVrms through z1 to z4, 154 uVrms from the transconductor cores (whose noise reaches two z nodes), 108 uVrms from the bias and 17 uVrms from the buffer, with 11% of the power in flicker noise. The response departs from a Butterworth response at its own corner by 0.35 dB at most between 100 kHz and 1 MHz (ac bench, `shape_db`).
 
