@@ -233,7 +233,8 @@ commit after it, for the reasons given in 7.5 and 7.6.
    vcm 40 us after the edge (en_toggle bench at tt: 683 mV at 20 us after
    the first enable, 12 mV after the second, whose nodes had no time to
    drift). The recovery needs each z node held at vcm while settle is high.
-   Open.
+   The hold tried on the second cut broke the operating point at ff_hot
+   (7.6). Open.
 
 7 Second cut (in the history, not in the tree)
 ==============================================
@@ -285,10 +286,10 @@ commit after it, for the reasons given in 7.5 and 7.6.
    closed while settle is high): without it the ac bench converges at
    ff_hot (-0.105 dB at 500 kHz, 48.5 dB at 25 kHz). The hold needs another
    form, for example switches inside the cells held open by the operating
-   point. The cell has 328
-   devices, and a transient bench of the whole filter takes about four times
-   as long as with the first cut (thd above 10 minutes of CPU at tt on a
-   loaded machine), over the 3 minute bench budget. Open.
+   point. The cell has 328 devices, and a transient bench of the whole
+   filter takes about four times as long as with the first cut (thd above
+   10 minutes of CPU at tt on a loaded machine), over the 3 minute bench
+   budget. Open.
 
 7.7 Layout wiring on the conveyor inputs
    The first drawn cell put 111 to 121 fF on p and n and up to 320 fF on xa

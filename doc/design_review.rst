@@ -10,9 +10,10 @@ reading and calculation. A second reading of the plan and the specification
 added cases A1 and A2, and cases B1 and B2 were found while the first-cut
 benches were written. Cases R12 to R16 come from the second review, after
 the first cut. The second cut of the cells, which answers most of them, is
-kept in the history and not in the tree (design notes, section 7). The table below gives each finding with its failing
-case, its severity, the fix and the test or run that covers it. A run named
-here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
+kept in the history and not in the tree (design notes, section 7). The table
+below gives each finding with its failing case, its severity, the fix and
+the test or run that covers it. A run named here is a bench of
+``signoff/jorpass.toml``; "not run yet" means what it says.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - ``startup`` at every corner (2.2 to 2.7 us), and the planted fault
        ``tests/faults/startup_no_rearm.patch``, which fails bias_startup at
        tt and ss_cold (at ff_hot leakage restarts the faulty reference in
-       10.9 us). The startup bench now loads the bias with the filter's
+       14.5 us on the loaded bench). The startup bench now loads the bias with the filter's
        cells and reads every cell's bias diode too (9.5 us at tt). The
        whole-filter run with en toggled 0, 1, 0, 1 is the ``en_toggle``
        bench (rows restart_offset and restart_gain, see R15).
@@ -95,8 +96,8 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - ``op_check.inc`` prints z1 to z4 minus vcm in every run. Mismatch
        sample 3 at tt leaves z4 454 mV off vcm, so the case holds and the
        mismatch rows are pending. ``make offsets`` (100 samples at tt, mid-scale
-       code) gives z4 a mean of -9.4 mV and a sigma of 33.3 mV, so |mean| +
-       3 sigma is 109 mV against 50 mV and the case holds on the first cut.
+       code) gives z4 a mean of -9.4 mV and a sigma of 33.3 mV, so the mean size
+       plus 3 sigma is 109 mV against 50 mV and the case holds on the first cut.
    * - R8
      - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
      - moderate
@@ -136,8 +137,10 @@ here is a bench of ``signoff/jorpass.toml``; "not run yet" means what it says.
      - serious
      - The filter's own noise counts (R C^2 of about 10 Mohm pF^2 or more).
      - Built in the second cut (triode NMOS of 0.1 to 0.3 Mohm into 10 pF,
-       R C^2 near 28 Mohm pF^2), which reads 118.5 uVrms at tt and
-       145.4 uVrms at ff_hot on the schematic with a bias group of 2.3 uVrms.
+       R C^2 near 28 Mohm pF^2). Its schematic reads 118.5 uVrms at tt
+       (signoff run) and 145.4 uVrms at ff_hot (noise bench with a stand-in
+       bias of the old netlist cut to the new currents), with a bias group
+       of 2.3 uVrms.
        The first cut in the tree has no filters.
    * - R14
      - Scaling every capacitor and gm by k breaks the current limit when

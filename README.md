@@ -18,7 +18,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the state of the first cut on transistors, which is the design in the tree. Every figure comes from the schematic netlists (no drawn cell is in the filter yet, and the model is not built). The run column names what made it: `signoff run signoff/jorpass.toml` whole, `signoff sim signoff/jorpass.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` for one bench, or a make target. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
+The table below gives the state of the first cut on transistors, which is the design in the tree. Every figure comes from the schematic netlists (no drawn cell is in the filter yet, and the model is not built). The run column names what made it: `signoff run signoff/jorpass.toml` whole (as CI runs it), or a make target of section 2. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
