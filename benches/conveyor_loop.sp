@@ -21,7 +21,7 @@ itest_n1  0    n1   dc 0 ac 0
 itest_p2  0    p2   dc 0 ac 0
 itest_p3  0    p3   dc 0 ac 0
 itest_p4  0    p4   dc 0 ac 0
-.probe i(x1,9) i(x2,9) i(x3,9) i(x4,9)
+.probe i(x1,13) i(x2,13) i(x3,13) i(x4,13)
 
 .control
 set dut = ""

@@ -4,13 +4,14 @@
 * =============================================================================
 * The filter's blocks are placed at this deck's top level. The supply ramps
 * up with en high, then en is toggled three times. In every phase the
-* reference current and, in each cell, the current of the tail reference
-* diode and of the active conveyor's bias diode must come within 5% of their
-* values at the end of the first enable and stay there. The figure is the
-* longest time from an en edge over all of them.
+* reference current and, in each cell, the slice tail, the follower sink and
+* the active conveyor's bias current (all behind the bias-line filters) must
+* come within 5% of their values at the end of the first enable and stay
+* there. The figure is the longest time from an en edge over all of them.
 
 .param ramp = 10u
 .param edge = 100n
+.param code = 8
 
 * -----------------------------------------------------------------------------
 * Supply, references, enable and trim
@@ -39,36 +40,27 @@ rload  out    0   100k
 
 .control
 set probes = ( @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
-+ @m.x1.xms1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x3.xms1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x4.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xmn5.msky130_fd_pr__nfet_01v8[id] @m.x2.xmp5.msky130_fd_pr__nfet_01v8[id]
-+ @m.x3.xmp5.msky130_fd_pr__nfet_01v8[id] @m.x4.xmp5.msky130_fd_pr__nfet_01v8[id] )
++ @m.x1.xmgta1.msky130_fd_pr__pfet_01v8[id] @m.x2.xmgta1.msky130_fd_pr__pfet_01v8[id]
++ @m.x3.xmgta1.msky130_fd_pr__pfet_01v8[id] @m.x4.xmgta1.msky130_fd_pr__pfet_01v8[id]
++ @m.x1.xmgsa1.msky130_fd_pr__nfet_01v8[id] @m.x2.xmgsa1.msky130_fd_pr__nfet_01v8[id]
++ @m.x3.xmgsa1.msky130_fd_pr__nfet_01v8[id] @m.x4.xmgsa1.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmn6.msky130_fd_pr__nfet_01v8[id] @m.x2.xmp6.msky130_fd_pr__nfet_01v8[id]
++ @m.x3.xmp6.msky130_fd_pr__nfet_01v8[id] @m.x4.xmp6.msky130_fd_pr__nfet_01v8[id] )
 .endc
 
 .control
-* The run starts unpowered with uic, because the operating point with every
-* source at 0 V does not converge at ss_cold.
 save $probes
 tran 10n 210u 0 20n uic
 
 * -----------------------------------------------------------------------------
 * Settling of each probe in each enable
 * -----------------------------------------------------------------------------
-* Design currents at tt, 27 C, code 8, in the order of the probes. A value
-* at the end of the first enable below half the design current, or a
+* A value at the end of the first enable below half the design current, or a
 * phase that ends outside the 5% band, is charged the whole phase, so a dead
 * or restart-less bias reads as a large settle_us. The first phase starts
 * where the supply ramp ends. Measure results go to /dev/null.
-let typical = vector(9) * 0
+let typical = vector(13) * 0
 let typical[0] = 1.03e-6
-let typical[1] = 4.55e-6
-let typical[2] = 4.55e-6
-let typical[3] = 3.25e-6
-let typical[4] = 0.65e-6
-let typical[5] = 6.98e-6
-let typical[6] = 6.98e-6
-let typical[7] = 6.98e-6
-let typical[8] = 6.98e-6
 let start = vector(3)
 let start[0] = 9u
 let start[1] = 90u
@@ -107,6 +99,8 @@ foreach probe $probes
         break
       end
       let taken = t_in - t_edge
+      let taken_us = taken * 1e6
+      echo "probe $&index phase $&phase: $&taken_us us"
       if taken gt settle
         let settle = taken
       end

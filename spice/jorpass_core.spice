@@ -2,24 +2,24 @@
 * jorpass_core.spice : cells, capacitors and wire loads of the filter
 * =============================================================================
 * Hand-written. Included inside .subckt jorpass, or at the top level of a
-* testbench that probes the cell pins. Cell pins: vdd vss vcm iota icdp icdn p
-* n z xa xb. A conveyor with its bias pin on vss is off, and its input is left
-* open.
+* testbench that probes the cell pins. Cell pins: vdd vss vcm settle iota s1 s2
+* s4 icdp icdn p n z xa xb. A conveyor with its bias pin on vss is off, and its
+* input is left open. A slice-group pin on vdd selects its slices (1, 2 or 4).
 
 * ---------------------------------------------------------------------------
 * Bias and trim
 * ---------------------------------------------------------------------------
 xbias vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
-+     icdn1 icdp2 icdp3 icdp4 ibuf bias
++     icdn1 icdp2 icdp3 icdp4 ibuf settle bias
 
 * ---------------------------------------------------------------------------
 * CDTA cells
 * ---------------------------------------------------------------------------
-*         supplies    vcm  iota   icdp   icdn   p      n      z   xa  xb
-x1    vdd vss     vcm  iota1  vss    icdn1  p1_nc  n1     z1  p2  n1  cdta
-x2    vdd vss     vcm  iota2  icdp2  vss    p2     n2_nc  z2  p3  n1  cdta
-x3    vdd vss     vcm  iota3  icdp3  vss    p3     n3_nc  z3  p4  n1  cdta
-x4    vdd vss     vcm  iota4  icdp4  vss    p4     n4_nc  z4  n1  n1  cdta
+*     supplies vcm settle iota   s1  s2  s4  icdp   icdn   p      n      z   xa  xb
+x1    vdd vss  vcm settle iota1  vdd vdd vdd vss    icdn1  p1_nc  n1     z1  p2  n1  cdta
+x2    vdd vss  vcm settle iota2  vdd vdd vdd icdp2  vss    p2     n2_nc  z2  p3  n1  cdta
+x3    vdd vss  vcm settle iota3  vdd vss vdd icdp3  vss    p3     n3_nc  z3  p4  n1  cdta
+x4    vdd vss  vcm settle iota4  vdd vss vss icdp4  vss    p4     n4_nc  z4  n1  n1  cdta
 
 * ---------------------------------------------------------------------------
 * Output buffer
@@ -30,13 +30,42 @@ xbuffer vdd vss ibuf z1 out buffer
 * Capacitors
 * ---------------------------------------------------------------------------
 * C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 16 pF,
-* with Cp = 0.26 pF the fixed capacitance on z1 (cell 1 z pin 0.18, buffer
-* input 0.03, wiring 0.05). Top plate first, so the bottom plates are on in
-* and vss and never load z1.
-xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=88.56  L=88.56 
+* with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13 between
+* 100 and 300 kHz, buffer input 0.03, wiring 0.05). Top plate first, so the
+* bottom plates are on in and vss and never load z1.
+xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=88.71  L=88.71 
 xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=126.34 L=126.34
 xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=139.49 L=139.49
 xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=124.75 L=124.75
+
+* ---------------------------------------------------------------------------
+* z node hold
+* ---------------------------------------------------------------------------
+* While settle is high (en low, and the first microseconds after en rises)
+* every z node is held at vcm through a transmission gate. Without it the
+* nodes drift while the filter is off, and after an enable z2 to z4 slew
+* back one after another through the x outputs, which takes over 40 us.
+* L 0.5 um keeps the off leakage well under the offset budget at ff_hot.
+xhinvp  settleb  settle   vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhinvn  settleb  settle   vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1n    z1       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh1p    z1       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh2n    z2       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh2p    z2       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh3n    z3       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh3p    z3       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh4n    z4       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh4p    z4       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

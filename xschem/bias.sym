@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * =============================================================================
-* bias.sym : bias cell with enable and 4-bit trim
+* bias.sym : bias cell with enable, 4-bit trim and settle output
 * =============================================================================
 }
 G {}
@@ -12,15 +12,15 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -100 -80 100 {}
-L 4 80 -100 80 100 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -100 -80 120 {}
+L 4 80 -100 80 120 {}
 L 4 0 -120 0 -100 {}
-L 4 0 100 0 120 {}
+L 4 0 120 0 140 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
-B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
 T {vdd} 5 -115 0 0 0.15 0.15 {}
-T {vss} 5 102 0 0 0.15 0.15 {}
+T {vss} 5 122 0 0 0.15 0.15 {}
 L 4 -100 -80 -80 -80 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=en dir=in}
 T {en} -75 -86 0 0 0.15 0.15 {}
@@ -63,5 +63,8 @@ T {icdp4} 75 54 0 1 0.15 0.15 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=ibuf dir=out}
 T {ibuf} 75 74 0 1 0.15 0.15 {}
+L 4 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=settle dir=out}
+T {settle} 75 94 0 1 0.15 0.15 {}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} 85 -120 0 0 0.2 0.2 {}

@@ -1,0 +1,113 @@
+* Jorpass conveyor loop gain of one cell, each input loaded as n1
+* =============================================================================
+* cell_loop.sp : phase margin of both conveyor loops of one cdta
+* =============================================================================
+* One cdta (xdut, seven slices) has both conveyors biased from the bias cell
+* as in the filter, and its z held at vcm. Each conveyor input carries the
+* load of the filter's n1: five cascoded x outputs (of cells with 7, 7, 5, 1
+* and 1 slices, the first of them the cell's own) and 50 fF of wiring. An AC
+* test current i_t enters one input at a time. The z output copies the
+* current of the follower's shunt device, so G = +-i_z/i_t = T/(1 + T) and
+* the loop gain is T = G/(1 - G). For the p conveyor G also holds the pole of
+* the inverting mirror, which makes the figure pessimistic there.
+
+.include supplies.inc
+vvss    vss   0    0
+vout    out   0    0
+xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
++       icdn1 icdp2 icdp3 icdp4 ibuf settle bias
+
+* -----------------------------------------------------------------------------
+* Cell under test
+* -----------------------------------------------------------------------------
+xdut    vdd vss vcm settle iota1 vdd vdd vdd icdp2 icdn1 p n z xa xb cdta
+vz      z     vcm  0
+cw_n    n     vss  50f
+cw_p    p     vss  50f
+itest_n 0     n    dc 0 ac 0
+itest_p 0     p    dc 0 ac 0
+.probe i(xdut,13)
+
+* -----------------------------------------------------------------------------
+* Loads: x outputs of cells with 7, 5 and 1 slices, z held at vcm
+* -----------------------------------------------------------------------------
+* The 1-slice cell xl4 has no bias output left, so it takes one unit from an
+* ideal sink; it only lends its outputs' capacitance and conductance.
+*       supplies vcm settle iota   s1  s2  s4  icdp icdn p     n     z    xa  xb
+xl1     vdd vss  vcm settle iota2  vdd vdd vdd vss  vss  l1_p  l1_n  vcm  p   n   cdta
+xl2     vdd vss  vcm settle iota3  vdd vss vdd vss  vss  l2_p  l2_n  vcm  p   n   cdta
+xl3     vdd vss  vcm settle iota4  vdd vss vss vss  vss  l3_p  l3_n  vcm  n   n   cdta
+xl4     vdd vss  vcm settle iota_l vdd vss vss vss  vss  l4_p  l4_n  vcm  p   p   cdta
+iiota_l iota_l 0   0.65u
+vicdp3  icdp3 0    0
+vicdp4  icdp4 0    0
+vibuf   ibuf  0    0
+
+.control
+* Operating point: reference alive, both inputs near vcm
+op
+let iref_typ = 1.03e-6
+let iref     = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+let dn_mv    = 1000 * (v(n) - v(vcm))
+let dp_mv    = 1000 * (v(p) - v(vcm))
+let iref_ua  = 1e6 * iref
+echo "operating point: n $&dn_mv p $&dp_mv mV from vcm, reference $&iref_ua uA"
+if abs(dn_mv) gt 100 or abs(dp_mv) gt 100 or iref lt iref_typ / 2
+  echo "operating point check failed: no figure is printed"
+  quit 1
+end
+destroy all
+
+let margin = vector(2)
+let side   = 0
+while side lt 2
+  if side = 0
+    alter @itest_n[acmag] = 1
+    alter @itest_p[acmag] = 0
+  else
+    alter @itest_n[acmag] = 0
+    alter @itest_p[acmag] = 1
+  end
+  ac dec 50 1meg 1g
+
+  * The n conveyor inverts, the p conveyor does not
+  if const.side = 0
+    let follow = i(xdut:z)
+  else
+    let follow = -i(xdut:z)
+  end
+  let loop   = follow / (1 - follow)
+  let mag    = abs(loop)
+  let phase  = ph(loop) * 180 / pi
+  let points = length(mag)
+  let k      = 0
+  while k lt points - 1 and mag[k] ge 1
+    let k = k + 1
+  end
+  let found = k gt 0 and mag[k] lt 1
+  if found
+    let share  = ln(mag[k - 1]) / (ln(mag[k - 1]) - ln(mag[k]))
+    let phase_cross = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    if phase_cross gt 0
+      let phase_cross = phase_cross - 360
+    end
+    let margin_side = 180 + phase_cross
+  else
+    let margin_side = 0
+  end
+  setplot const
+  if ac1.found = 0
+    echo "cell loop, side $&side: no unity-gain crossing between 1 MHz and 1 GHz"
+    quit 1
+  end
+  let margin[side] = ac1.margin_side
+  destroy all
+  let side = side + 1
+end
+
+let n_deg            = margin[0]
+let p_deg            = margin[1]
+let phase_margin_deg = vecmin(margin)
+print n_deg p_deg
+print phase_margin_deg
+.endc
