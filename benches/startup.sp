@@ -55,12 +55,20 @@ tran 10n 210u 0 20n uic
 * -----------------------------------------------------------------------------
 * Settling of each probe in each enable
 * -----------------------------------------------------------------------------
-* A value at the end of the first enable below half the design current, or a
+* Design currents at tt, 27 C, code 8, in the order of the probes. A value
+* at the end of the first enable below half the design current, or a
 * phase that ends outside the 5% band, is charged the whole phase, so a dead
 * or restart-less bias reads as a large settle_us. The first phase starts
 * where the supply ramp ends. Measure results go to /dev/null.
 let typical = vector(13) * 0
 let typical[0] = 1.03e-6
+let index = 1
+while index lt 5
+  let typical[index] = 0.52e-6
+  let typical[index + 4] = 1.28e-6
+  let typical[index + 8] = 2.99e-6
+  let index = index + 1
+end
 let start = vector(3)
 let start[0] = 9u
 let start[1] = 90u

@@ -5,7 +5,9 @@
 * The source amplitude is set from the small-signal gain at 300 kHz so that
 * the output swing is the one named. THD comes from ngspice's fourier over the
 * last period of a 20-period run, with harmonics up to the ninth. The swing
-* printed is the fundamental's, peak to peak.
+* printed is the fundamental's, peak to peak. The time step is at most 33 ns,
+* 100 a period: at tt this gives -50.39 dBc at 100 mVpp against -50.36 dBc
+* with 10 ns steps (both runs on the second-cut schematic).
 
 .include filter.inc
 vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0 300k)
@@ -30,7 +32,7 @@ while tone lt 2
   let amplitude = out_vpp[tone] / 2 / gain_300k
   let offset    = @vdd[dc] / 2
   alter @vsource[sin] = [ $&offset $&amplitude 300k ]
-  tran 10n 66.67u 0 10n
+  tran 10n 66.67u 0 33n
   fourier 300k v(out)
 
   * every fourier call numbers its vectors anew: fourier11, fourier21, ...

@@ -673,7 +673,6 @@ master outcasn  sky130_fd_pr__nfet_01v8_lvt  w $OUTCAS_W    l $OUTCAS_L    nf 4
 master shift    sky130_fd_pr__nfet_01v8      w $SHIFT_W     l $SHIFT_L     nf 2
 master invn     sky130_fd_pr__nfet_01v8_lvt  w $INVN_W      l $INVN_L
 master gatecapn sky130_fd_pr__nfet_01v8      w $GATECAP_W   l $GATECAP_L
-master gatecapp sky130_fd_pr__pfet_01v8      w $GATECAP_W   l $GATECAP_L
 master switchn  sky130_fd_pr__nfet_01v8      w $SWITCH_W    l $SWITCH_L
 master switchp  sky130_fd_pr__pfet_01v8      w $SWITCH_W    l $SWITCH_L
 master groupn   sky130_fd_pr__nfet_01v8      w $GROUP_W     l $GROUP_L
@@ -809,13 +808,15 @@ foreach j $SLICES { set segments [concat $segments [list [at $j]] [pair $j]] }
 set ROWS(pairs) [concat n $segments]
 
 # Tail array, with the filter gate capacitors beside it
-set ROWS(tails1) [list n [concat vdd $tailrow1 [list {MRC1_1 gatecapp vdd tg vdd} {MRC1_3 gatecapp vdd tg vdd}]] \
-    {p:vss {MRC2_1 gatecapn vss ng vss} {MRC2_2 gatecapn vss ng vss} {MRC2_3 gatecapn vss ng vss} \
-           {MNC_1 gatecapn vss cbn vss}}]
-set ROWS(tails2) [list n [concat vdd $tailrow2 [list {MRC1_2 gatecapp vdd tg vdd} \
+# The fifteen further units of the reference copy MR2 sit beside the array:
+# their current only sets the sink reference, so they need no centroid.
+set copies1 [fingers "Q Q Q Q Q Q Q Q" {Q {MR2x tail nr tg vdd}}]
+set copies2 [fingers "Q Q Q Q Q Q Q" {Q {MR2y tail nr tg vdd}}]
+set ROWS(tails1) [list n [concat vdd $tailrow1 $copies1 [list {DC1 tail vdd vdd vdd}]] \
+    {p:vss {MRC1_1 gatecapn vss tg vss} {MNC_1 gatecapn vss cbn vss}}]
+set ROWS(tails2) [list n [concat vdd $tailrow2 $copies2 [list {DC2 tail vdd vdd vdd} \
     {MN11 vdiode vn vn vdd} {MP11 vdiode vp vp vdd}]] \
-    {p:vss {MNC_2 gatecapn vss cbn vss} {MNC_3 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} \
-           {MPC_2 gatecapn vss cbp vss} {MPC_3 gatecapn vss cbp vss}}]
+    {p:vss {MNC_2 gatecapn vss cbn vss} {MPC_1 gatecapn vss cbp vss} {MPC_2 gatecapn vss cbp vss}}]
 
 # Followers, each in its own p-well tied to its source, and the split
 # follower pair MGMA, MGMB in one p-well on fm
@@ -826,16 +827,17 @@ foreach j $SLICES {
 lappend segments [at 8] {fm {MGMA split vdd z fm} {MGMB split vdd vcm fm}} {vss {DF2 follow vss vss vss}}
 set ROWS(followers) [concat i $segments]
 
-# Follower sinks in two rows, with the NMOS reference diode MR3, the split
+# Follower sinks in two rows, with the NMOS reference diode MR3 (four units
+# at each end of each row), the split
 # follower's sink MGMS, MCS and the filter resistors
-set items [list {DS1 sink vss vss vss} {MR3_1 sink nr nr vss}]
+set items [concat [list {DS1 sink vss vss vss}] [fingers "R R R R" {R {MR3a sink nr nr vss}}]]
 foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j a]] }
-set items [concat $items [list [at 8] {MR3_2 sink nr nr vss}] [fingers "S S S S S S S S" {S {MGMSa sink fm ng vss}}] \
+set items [concat $items [list [at 8]] [fingers "R R R R" {R {MR3b sink nr nr vss}}] [fingers "S S S S S S S S" {S {MGMSa sink fm ng vss}}] \
     [list {MCS_1 sink vcp ng vss} {DS2 sink vss vss vss}]]
 set ROWS(sinks1) [list p [concat vss $items]]
-set items [list {DS3 sink vss vss vss} {MR3_3 sink nr nr vss}]
+set items [concat [list {DS3 sink vss vss vss}] [fingers "R R R R" {R {MR3c sink nr nr vss}}]]
 foreach j $SLICES { set items [concat $items [list [at $j]] [sinks $j b]] }
-set items [concat $items [list [at 8] {MR3_4 sink nr nr vss}] [fingers "S S S S S S S S" {S {MGMSb sink fm ng vss}}] \
+set items [concat $items [list [at 8]] [fingers "R R R R" {R {MR3d sink nr nr vss}}] [fingers "S S S S S S S S" {S {MGMSb sink fm ng vss}}] \
     [list {MCS_2 sink vcp ng vss} {MCS_3 sink vcp ng vss} {DS4 sink vss vss vss}] \
     [list {MRF1 filter tg vdd iota} {MRF2 filter ng vdd nr} {MNF filter cbn vdd icdn} {MPF filter cbp vdd icdp}]]
 set ROWS(sinks2) [list p [concat vss $items]]

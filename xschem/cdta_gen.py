@@ -29,7 +29,7 @@ SIZE = {
     # pair-gate followers and their sinks
     "fol_w": 8, "fol_l": 20, "fol_k": "nlvt", "mid_w": 5.5,
     "sink_w": 1, "sink_l": 20, "sink_m": 8,
-    "nref_m": 4,
+    "nref_m": 16, "copy_m": 20,
     # output mirrors
     "nm_w": 2, "nm_l": 1, "rd_l": 320, "nm_lvt": 1,
     "pm_w": 0.42, "pm_l": 1, "rp_l": 320,
@@ -43,7 +43,7 @@ SIZE = {
     "inv_w": 2, "inv_l": 1, "rinv_l": 40,
     # bias-line filters
     "pr_w": 1, "pr_l": 20,
-    "cap_w": 20, "cap_l": 20, "cap_m": 3,
+    "cap_w": 20, "cap_l": 20, "cap_m": 1, "cbcap_m": 2,
     "sw_w": 1, "sw_l": 0.15, "gsw_w": 0.5, "gsw_l": 2,
 }
 
@@ -108,22 +108,21 @@ def build():
           "bypass while settle is high")
     c.mos("MRS1N", "nfet", "tg", "settle", "iota", "vss", z["sw_w"], z["sw_l"], x0 + 2 * CX, -240,
           "bypass while settle is high")
-    c.mos("MRC1", "pfet", "vdd", "tg", "vdd", "vdd", z["cap_w"], z["cap_l"], x0 + 3 * CX, -400,
-          mult=z["cap_m"], note="10 pF gate: R C^2 near 28 Mohm pF^2")
+    c.mos("MRC1", "nfet", "vss", "tg", "vss", "vss", z["cap_w"], z["cap_l"], x0 + 3 * CX, -240,
+          mult=z["cap_m"], note="3.6 pF to vss against the tails' 5.6 pF to vdd: tg ramps up near its value; R C^2 near 17 Mohm pF^2")
 
     # NMOS reference for the follower sinks and the cascode bias
     c.mos("MR2", "pfet", "nr", "tg", "vdd", "vdd", z["ref_w"], z["ref_l"], x0 + 4 * CX, -400,
-          "copy of the tail unit into the NMOS reference", mult=z["ref_m"])
+          "20 tail units, 2.6 uA: charges the 23 pF sink line within the settle window", mult=z["copy_m"])
     c.mos("MR3", "nfet", "nr", "nr", "vss", "vss", z["sink_w"], z["sink_l"], x0 + 4 * CX, -240,
-          "L 20u: sink noise reaches the pair gates", mult=z["nref_m"])
+          "L 20u, sink density: sink noise reaches the pair gates", mult=z["nref_m"])
     c.mos("MRF2", "nfet", "ng", "vdd", "nr", "vss", z["pr_w"], z["pr_l"], x0 + 5 * CX, -240,
           "long triode NMOS, 0.1 to 0.3 Mohm")
     c.mos("MRS2P", "pfet", "ng", "settleb", "nr", "vdd", z["sw_w"], z["sw_l"], x0 + 6 * CX, -400,
           "bypass while settle is high")
     c.mos("MRS2N", "nfet", "ng", "settle", "nr", "vss", z["sw_w"], z["sw_l"], x0 + 6 * CX, -240,
           "bypass while settle is high")
-    c.mos("MRC2", "nfet", "vss", "ng", "vss", "vss", z["cap_w"], z["cap_l"], x0 + 7 * CX, -240,
-          mult=z["cap_m"], note="10 pF gate: R C^2 near 28 Mohm pF^2")
+    # No gate capacitor on ng: the 131 sink gates on it are 23 pF
 
     # Cascode gate lines: replicas of the degenerated mirrors, so the mirror
     # devices keep their Vds at every corner
@@ -259,7 +258,7 @@ def build():
         c.mos(f"M{side}SN", "nfet", f"cb{k}", "settle", f"icd{k}", "vss", z["sw_w"], z["sw_l"], x + 2 * CX, -240,
               "bypass while settle is high")
         c.mos(f"M{side}C", "nfet", "vss", f"cb{k}", "vss", "vss", z["cap_w"], z["cap_l"], x + 3 * CX, -240,
-              mult=z["cap_m"], note="10 pF gate: R C^2 near 28 Mohm pF^2")
+              mult=z["cbcap_m"], note="7.2 pF with 1.9 pF of unit gates: R C^2 near 17 Mohm pF^2")
         # flipped voltage follower
         c.mos(f"M{side}9", "nfet", f"v{k}", "vcm", f"g{k}", "vss", z["lsh_w"], z["lsh_l"], x, 200,
               "level shift by one NMOS Vgs")
