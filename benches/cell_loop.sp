@@ -58,8 +58,7 @@ if abs(dn_mv) gt 100 or abs(dp_mv) gt 100 or iref lt iref_typ / 2
 end
 destroy all
 
-let margin = vector(2)
-let side   = 0
+let side = 0
 while side lt 2
   if side = 0
     alter @itest_n[acmag] = 1
@@ -76,38 +75,17 @@ while side lt 2
   else
     let follow = -i(xdut:z)
   end
-  let loop   = follow / (1 - follow)
-  let mag    = abs(loop)
-  let phase  = ph(loop) * 180 / pi
-  let points = length(mag)
-  let k      = 0
-  while k lt points - 1 and mag[k] ge 1
-    let k = k + 1
-  end
-  let found = k gt 0 and mag[k] lt 1
-  if found
-    let share  = ln(mag[k - 1]) / (ln(mag[k - 1]) - ln(mag[k]))
-    let phase_cross = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    if phase_cross gt 0
-      let phase_cross = phase_cross - 360
-    end
-    let margin_side = 180 + phase_cross
-  else
-    let margin_side = 0
-  end
   setplot const
-  if ac1.found = 0
-    echo "cell loop, side $&side: no unity-gain crossing between 1 MHz and 1 GHz"
-    quit 1
-  end
-  let margin[side] = ac1.margin_side
+  let follow_$&side = ac1.follow
   destroy all
   let side = side + 1
 end
-
-let n_deg            = margin[0]
-let p_deg            = margin[1]
-let phase_margin_deg = vecmin(margin)
+let loop_count = 2
+.endc
+.include loop_margin.inc
+.control
+let n_deg = margin[0]
+let p_deg = margin[1]
 print n_deg p_deg
 print phase_margin_deg
 .endc

@@ -30,8 +30,7 @@ set dut = ""
 .include op_check.inc
 
 .control
-let margin = vector(4)
-let cell   = 1
+let cell = 1
 while cell lt 5
   alter @vsource[acmag] = 0
   alter @itest_n1[acmag] = 0
@@ -65,40 +64,20 @@ while cell lt 5
   if const.cell = 4
     let follow = -i(x4:z)
   end
-  let loop   = follow / (1 - follow)
-  let mag    = abs(loop)
-  let phase  = ph(loop) * 180 / pi
-  let points = length(mag)
-  let k      = 0
-  while k lt points - 1 and mag[k] ge 1
-    let k = k + 1
-  end
-  let found = k gt 0 and mag[k] lt 1
-  if found
-    let share  = ln(mag[k - 1]) / (ln(mag[k - 1]) - ln(mag[k]))
-    let phase_cross = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    if phase_cross gt 0
-      let phase_cross = phase_cross - 360
-    end
-    let margin_cell = 180 + phase_cross
-  else
-    let margin_cell = 0
-  end
   setplot const
-  if ac1.found = 0
-    echo "conveyor loop of cell $&cell: no unity-gain crossing between 1 MHz and 1 GHz"
-    quit 1
-  end
-  let margin[cell - 1] = ac1.margin_cell
+  let index = cell - 1
+  let follow_$&index = ac1.follow
   destroy all
   let cell = cell + 1
 end
-
-let n1_deg           = margin[0]
-let p2_deg           = margin[1]
-let p3_deg           = margin[2]
-let p4_deg           = margin[3]
-let phase_margin_deg = vecmin(margin)
+let loop_count = 4
+.endc
+.include loop_margin.inc
+.control
+let n1_deg = margin[0]
+let p2_deg = margin[1]
+let p3_deg = margin[2]
+let p4_deg = margin[3]
 print n1_deg p2_deg p3_deg p4_deg
 print phase_margin_deg
 .endc

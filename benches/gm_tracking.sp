@@ -66,11 +66,12 @@ let temps[0] = 0
 let temps[1] = 27
 let temps[2] = 85
 
-let supply  = @vdd[dc]
-let spreads = vector(9)
-let gm_nom  = vector(9)
-let case    = 0
-let slice   = 0
+let supply    = @vdd[dc]
+let gm_values = vector(27)
+let r_values  = vector(27)
+let gm_nom    = vector(9)
+let case      = 0
+let slice     = 0
 while slice lt 3
   alter @vs1[dc] = s1_of[slice] * supply
   alter @vs2[dc] = s2_of[slice] * supply
@@ -82,7 +83,6 @@ while slice lt 3
     alter @vtrim1[dc] = (floor(code_now / 2) - 2 * floor(code_now / 4)) * supply
     alter @vtrim2[dc] = (floor(code_now / 4) - 2 * floor(code_now / 8)) * supply
     alter @vtrim3[dc] = floor(code_now / 8) * supply
-    let gm_r = vector(3)
     let step = 0
     while step lt 3
       let t_now = temps[step]
@@ -92,29 +92,28 @@ while slice lt 3
       ac lin 1 1k 1k
       let gm_now = abs(i(vxa))
       setplot const
-      if ac1.gm_now le 0
-        echo "gm_tracking: no transconductance at case $&case, $&t_now C"
-        quit 1
-      end
-      let gm_r[step] = ac1.gm_now * op1.r_now
+      let entry = 3 * case + step
+      let gm_values[entry] = ac1.gm_now
+      let r_values[entry]  = op1.r_now
       if step = 1
         let gm_nom[case] = ac1.gm_now / count[slice]
       end
       destroy all
       let step = step + 1
     end
-    let spreads[case] = 100 * (vecmax(gm_r) / vecmin(gm_r) - 1)
     let case = case + 1
     let code_index = code_index + 1
   end
   let slice = slice + 1
 end
-
+let temps_per_case = 3
+.endc
+.include spread.inc
+.control
 * Cases in the order 7, 5, 1 slices, each at codes 0, 8, 15
-let spread_7   = vecmax(spreads[0,2])
-let spread_5   = vecmax(spreads[3,5])
-let spread_1   = vecmax(spreads[6,8])
-let spread_pct = vecmax(spreads)
+let spread_7 = vecmax(spreads[0,2])
+let spread_5 = vecmax(spreads[3,5])
+let spread_1 = vecmax(spreads[6,8])
 let gm_slice_code8_us = 1e6 * gm_nom[1]
 print spread_7 spread_5 spread_1
 print gm_slice_code8_us

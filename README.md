@@ -86,6 +86,8 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `benches/` | ngspice testbenches, one per row group, and their shared includes |
 | `benches/noise_groups.py` | sums the noise contributions by z node (with tests) |
 | `benches/tone_window.inc` | tone gain and mean offsets over a time window, used by the restart bench (with tests) |
+| `benches/loop_margin.inc` | phase margin of loops from their return ratios, used by the conveyor loop benches (with tests) |
+| `benches/spread.inc` | worst spread of gm R over temperature, used by the gm tracking bench (with tests) |
 | `benches/sample_stats.py` | mean, sigma and worst sample of a figure over mismatch samples (with tests) |
 | `benches/crossings.toml` | the corners at the crossings of the ranges, for `make crossings` |
 | `signoff/jorpass.toml` | sign-off configuration; `jorpass.limits.toml` is the locked copy |
