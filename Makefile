@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle check clean
+.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn check clean
 
 all: netlists layout
 
@@ -39,20 +39,21 @@ TYPICAL := function ac fc noise thd supply buffer_loop conveyor_loop startup
 
 typical: netlists
 	@status=0; for bench in $(TYPICAL); do \
-	    signoff sim signoff/jorpass.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || status=1; \
+	    signoff sim signoff/jorpass.toml $$bench --schematic --corner tt --samples 0 --out build/typical/$$bench || status=1; \
 	done; exit $$status
 
 # -----------------------------------------------------------------------------
 # Runs outside CI, recorded in the design review and notes
 # -----------------------------------------------------------------------------
-# Each run goes on through a missed row and fails at the end.
+# Each run goes on through a missed row and fails at the end. The filter
+# runs use the cdta schematic, except `make drawn`.
 RUNS     := build/runs
 SIM_JOBS ?= 8
 BLOCKS   := startup buffer_loop gm_tracking
 CROSSED  := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 
 offsets: netlists
-	signoff sim signoff/jorpass.toml offsets --corner tt --samples 100 -j $(SIM_JOBS) --out $(RUNS)/offsets
+	signoff sim signoff/jorpass.toml offsets --schematic --corner tt --samples 100 -j $(SIM_JOBS) --out $(RUNS)/offsets
 	@status=0; for node in dz1_mv dz2_mv dz3_mv dout_mv; do \
 	    python3 benches/sample_stats.py $(RUNS)/offsets/spec/offsets $$node || status=1; \
 	done; \
@@ -60,7 +61,7 @@ offsets: netlists
 	exit $$status
 
 trim-mismatch: netlists
-	signoff sim signoff/jorpass.toml trim --corner tt --samples 300 -j $(SIM_JOBS) --out $(RUNS)/trim_mismatch; \
+	signoff sim signoff/jorpass.toml trim --schematic --corner tt --samples 300 -j $(SIM_JOBS) --out $(RUNS)/trim_mismatch; \
 	status=$$?; \
 	python3 benches/sample_stats.py $(RUNS)/trim_mismatch/spec/trim step_max_pct --max 3.95 || status=1; \
 	exit $$status
@@ -74,7 +75,11 @@ crossings: netlists
 	exit $$status
 
 en-toggle: netlists
-	signoff sim signoff/jorpass.toml en_toggle --corner tt,ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(RUNS)/en_toggle
+	signoff sim signoff/jorpass.toml en_toggle --schematic --corner tt,ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(RUNS)/en_toggle
+
+# The whole filter sign-off with the extracted cdta in all four positions
+drawn: netlists layout
+	signoff run signoff/jorpass.toml -j $(SIM_JOBS) --out $(RUNS)/drawn
 
 # Tests and the whole sign-off, as CI runs them
 check:

@@ -3,10 +3,9 @@ Jorpass design notes
 =====================
 
 Each failure met while the cells were designed is kept here with its cause
-and its fix, by block. Sections 1 to 6 belong to the first cut, which is the
-design in the tree. Section 7 belongs to the second cut, which is kept in the
-history (the commit "Second cut of the cells") and taken back out by the
-commit after it, for the reasons given in 7.5 and 7.6.
+and its fix, by block. Sections 1 to 6 belong to the first cut and section 7
+to the second cut, which is the design in the tree (seven-slice cdta, ratio
+trim and settle timer in the bias, drawn cdta).
 
 1 Transconductor (cdta)
 =======================
@@ -236,8 +235,8 @@ commit after it, for the reasons given in 7.5 and 7.6.
    The hold tried on the second cut broke the operating point at ff_hot
    (7.6). Open.
 
-7 Second cut (in the history, not in the tree)
-==============================================
+7 Second cut
+============
 
 7.1 Resistor degeneration broke the trim
    With poly degeneration from a common tail, Gm grew only as the cube root
@@ -268,28 +267,36 @@ commit after it, for the reasons given in 7.5 and 7.6.
 
 7.5 Filtered lines too slow at start-up
    With the bias loaded by four cells, each cell's tail line (about 15 pF of
-   filter and mirror gates) is charged by the 0.65 uA iota current, and the
-   sink line behind it (about 30 pF) by 0.65 uA through the NMOS reference.
-   At tt the tail line is still 0.2 V from its value when settle falls
-   (6 us after en), and the sink line takes 40 us. The filter then leaves
-   its operating point after the first enable (z1 at 1.74 V 20 us after the
-   edge, en_toggle deck at tt). A settle timer three times longer did not
-   help, because the lines are slewing, not filtering. Open: a larger
-   reference current into the sink line, smaller filter capacitors on the
-   lines whose noise is common to both pair halves, and a settle window
-   timed on the cells' lines.
+   filter and mirror gates) was charged by the 0.65 uA iota current, and the
+   sink line behind it (about 34 pF) by 0.65 uA through the NMOS reference.
+   The lines were still slewing when settle fell 5.5 us after en, and the
+   start-up bench read 40.8 us at tt. A settle timer three times longer did
+   not help while the lines slewed. The noise bench showed that no line
+   device adds more than 1.2 uVrms at the output, so the line capacitors
+   were cut: the tail line gate capacitor went from 3 to 1 unit and became
+   an NMOS to vss, which holds tg near its working value through the supply
+   ramp, the sink line lost its capacitor (its 131 sink gates are 23 pF),
+   and the conveyor lines kept 2 of 3 units. The NMOS reference now runs
+   from 20 tail units into 16 sink units (2.6 uA, same density), and the
+   settle timer capacitor is three times larger (W 30 um). The start-up
+   bench then read 10.0, 11.5 and 14.3 us at tt, ss_cold and ff_hot
+   (signoff sim startup at each corner, schematic).
 
 7.6 Operating point at ff_hot and run time
-   With the new bias and the four new cells, Newton, gmin and source
-   stepping fail at ff_hot in every filter bench. The cause is the z node
-   hold added to the filter (a transmission gate from each z node to vcm,
-   closed while settle is high): without it the ac bench converges at
-   ff_hot (-0.105 dB at 500 kHz, 48.5 dB at 25 kHz). The hold needs another
-   form, for example switches inside the cells held open by the operating
-   point. The cell has 328 devices, and a transient bench of the whole
-   filter takes about four times as long as with the first cut (thd above
-   10 minutes of CPU at tt on a loaded machine), over the 3 minute bench
-   budget. Open.
+   With the first line sizes, Newton, gmin and source stepping failed at
+   ff_hot in every filter bench, and removing the z node hold (a
+   transmission gate from each z node to vcm, closed while settle is high)
+   made the ac bench converge. With the line sizes of 7.5 the ac bench at
+   ff_hot converges with the hold in place (-0.149 dB at 500 kHz, 49.0 dB at
+   25 kHz, against -0.114 dB and 48.5 dB without it), so the hold stays.
+   Without it the sink currents at ss_cold stayed outside their 5% band 40
+   us after each enable, because the z nodes slewed back one after another,
+   and the en_toggle deck at tt reads 8.2 mV and 0.033 dB with it. The cell
+   has 328 devices, and a filter bench takes about four times as long as
+   with the first cut. Most of the time goes to the operating points of the
+   trim search (2 min 43 s of 4 min 43 s in the thd deck at tt), each of
+   which needs true gmin stepping. The THD deck now steps at most 33 ns (100
+   points a period, -50.39 against -50.36 dBc at tt).
 
 7.7 Layout wiring on the conveyor inputs
    The first drawn cell put 111 to 121 fF on p and n and up to 320 fF on xa
