@@ -9,10 +9,21 @@
 if $?dut = 0
   set dut = "xdut."
 end
+
+* Run temperature
+* run_temp is preset below absolute zero, because a failed op leaves the let
+* below without a value and the search would then run at 27 C unnoticed.
+setplot const
+let run_temp = -1e9
 op
 setplot const
 let run_temp = op1.v(tmon)
 destroy all
+if run_temp lt -273.15
+  echo "trim search failed: the op gave no run temperature at node tmon"
+  quit 1
+end
+
 let meas_temp = 27
 
 let fc_mode     = 1

@@ -89,6 +89,10 @@ the test or run that covers it. A run named here is a bench of
        B1 for the optran line.
      - ``tests/test_optran.py`` runs a deck with no DC solution under the
        project's [spice] init and requires an error and no figure.
+       ``tests/test_op_check.py`` requires ``op_check.inc`` to stop the run
+       on a failed op, a missing node or a missing reference device, and
+       ``tests/test_trim_search.py`` requires ``trim_search.inc`` to stop it
+       when its first op fails or node tmon is missing.
    * - R7
      - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
      - moderate
