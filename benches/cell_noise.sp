@@ -16,7 +16,7 @@ xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
 xcell   vdd vss vcm settle iota1 vdd vdd vdd vss icdn1 p_nc xb z xa xb cdta
 xc0     z     vss  sky130_fd_pr__cap_mim_m3_1 W=89.30 L=89.30
 xnext   vdd vss vcm settle iota2 vdd vdd vdd icdp2 vss xa n2_nc z2 x2a x2b cdta
-xc2     z2    vss  sky130_fd_pr__cap_mim_m3_1 W=126.34 L=126.34
+xc2     z2    vss  sky130_fd_pr__cap_mim_m3_1 W=123.23 L=123.23
 xrz2    z2    vcm  vss sky130_fd_pr__res_high_po W=2 L=200
 vx2a    x2a   vcm  0
 vx2b    x2b   vcm  0

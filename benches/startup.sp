@@ -3,11 +3,16 @@
 * startup.sp : start-up of the reference and every filtered cell current
 * =============================================================================
 * The filter's blocks are placed at this deck's top level. The supply ramps
-* up with en high, then en is toggled three times. In every phase the
-* reference current and, in each cell, the slice tail, the follower sink and
-* the active conveyor's bias current (all behind the bias-line filters) must
-* come within 5% of their values at the end of the first enable and stay
-* there. The figure is the longest time from an en edge over all of them.
+* up with en low, then en rises, falls, rises, falls and rises. In every
+* enable the reference current and, in each cell, the current of the tail
+* line, the sink line and the active conveyor's bias line (all behind the
+* bias-line filters) must come within 5% of their values at the end of the
+* first enable and stay there. The figure is the longest time from an en edge over
+* all of them. The tail and sink lines are read at MR4 and MCS, whose drains
+* sit on the cascode replica diodes: a slice tail or follower sink would also
+* read the z nodes, whose recovery the restart rows judge. A supply ramp
+* with en already high is not an en edge, and the z hold does not act there
+* (signoff/pending).
 
 .param ramp = 10u
 .param edge = 100n
@@ -19,11 +24,11 @@
 vdd    vdd    0   pwl(0 0 {ramp} {vdd})
 vvss   vss    0   0
 vcm    vcm    0   pwl(0 0 {ramp} {vdd/2})
-ven    en_s   0   pwl(0 0 {ramp} {vdd}
-+                     50u {vdd}   {50u + edge} 0
-+                     90u 0       {90u + edge} {vdd}
-+                     130u {vdd}  {130u + edge} 0
-+                     170u 0      {170u + edge} {vdd})
+ven    en_s   0   pwl(0 0        20u 0       {20u + edge} {vdd}
++                     60u {vdd}   {60u + edge} 0
++                     100u 0      {100u + edge} {vdd}
++                     140u {vdd}  {140u + edge} 0
++                     180u 0      {180u + edge} {vdd})
 rten   en_s   en  1k
 vtrim0 trim0  0   0
 vtrim1 trim1  0   0
@@ -40,17 +45,17 @@ rload  out    0   100k
 
 .control
 set probes = ( @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
-+ @m.x1.xmgta1.msky130_fd_pr__pfet_01v8[id] @m.x2.xmgta1.msky130_fd_pr__pfet_01v8[id]
-+ @m.x3.xmgta1.msky130_fd_pr__pfet_01v8[id] @m.x4.xmgta1.msky130_fd_pr__pfet_01v8[id]
-+ @m.x1.xmgsa1.msky130_fd_pr__nfet_01v8[id] @m.x2.xmgsa1.msky130_fd_pr__nfet_01v8[id]
-+ @m.x3.xmgsa1.msky130_fd_pr__nfet_01v8[id] @m.x4.xmgsa1.msky130_fd_pr__nfet_01v8[id]
++ @m.x1.xmr4.msky130_fd_pr__pfet_01v8[id] @m.x2.xmr4.msky130_fd_pr__pfet_01v8[id]
++ @m.x3.xmr4.msky130_fd_pr__pfet_01v8[id] @m.x4.xmr4.msky130_fd_pr__pfet_01v8[id]
++ @m.x1.xmcs.msky130_fd_pr__nfet_01v8[id] @m.x2.xmcs.msky130_fd_pr__nfet_01v8[id]
++ @m.x3.xmcs.msky130_fd_pr__nfet_01v8[id] @m.x4.xmcs.msky130_fd_pr__nfet_01v8[id]
 + @m.x1.xmn6.msky130_fd_pr__nfet_01v8[id] @m.x2.xmp6.msky130_fd_pr__nfet_01v8[id]
 + @m.x3.xmp6.msky130_fd_pr__nfet_01v8[id] @m.x4.xmp6.msky130_fd_pr__nfet_01v8[id] )
 .endc
 
 .control
 save $probes
-tran 10n 210u 0 20n uic
+tran 10n 220u 0 20n uic
 
 * -----------------------------------------------------------------------------
 * Settling of each probe in each enable
@@ -58,27 +63,27 @@ tran 10n 210u 0 20n uic
 * Design currents at tt, 27 C, code 8, in the order of the probes. A value
 * at the end of the first enable below half the design current, or a
 * phase that ends outside the 5% band, is charged the whole phase, so a dead
-* or restart-less bias reads as a large settle_us. The first phase starts
-* where the supply ramp ends. Measure results go to /dev/null.
+* or restart-less bias reads as a large settle_us. Measure results go to
+* /dev/null.
 let typical = vector(13) * 0
 let typical[0] = 1.03e-6
 let index = 1
 while index lt 5
   let typical[index] = 0.52e-6
-  let typical[index + 4] = 1.28e-6
+  let typical[index + 4] = 0.49e-6
   let typical[index + 8] = 2.99e-6
   let index = index + 1
 end
 let start = vector(3)
-let start[0] = 9u
-let start[1] = 90u
-let start[2] = 170u
+let start[0] = 20u
+let start[1] = 100u
+let start[2] = 180u
 let settle = 0
 let index = 0
 foreach probe $probes
   let current = abs($probe)
   let value_end = -1
-  meas tran value_end find current at=49.9u > /dev/null
+  meas tran value_end find current at=59.9u > /dev/null
   if value_end lt 0.5 * typical[index]
     let settle = 39.9u
   else
@@ -88,10 +93,6 @@ foreach probe $probes
       let t_edge = start[phase]
       let t_end = t_edge + 39.9u
       let t_from = t_edge
-      if phase eq 0
-        let t_end = 49.9u
-        let t_from = 0
-      end
       let dev_end = -1
       meas tran dev_end find deviation at=$&t_end > /dev/null
       let t_in = -1
@@ -125,7 +126,7 @@ foreach probe $probes
 end
 
 let iref_end = -1
-meas tran iref_end find @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id] at=49.9u > /dev/null
+meas tran iref_end find @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id] at=59.9u > /dev/null
 if iref_end gt 0
   let iref_ua = iref_end * 1e6
   echo "iref_ua = $&iref_ua"

@@ -282,25 +282,50 @@ trim and settle timer in the bias, drawn cdta).
    bench then read 10.0, 11.5 and 14.3 us at tt, ss_cold and ff_hot
    (signoff sim startup at each corner, schematic).
 
-7.6 Operating point at ff_hot and run time
-   With the first line sizes, Newton, gmin and source stepping failed at
-   ff_hot in every filter bench, and removing the z node hold (a
-   transmission gate from each z node to vcm, closed while settle is high)
-   made the ac bench converge. With the line sizes of 7.5 the ac bench at
-   ff_hot converges with the hold in place (-0.149 dB at 500 kHz, 49.0 dB at
-   25 kHz, against -0.114 dB and 48.5 dB without it), so the hold stays.
-   Without it the sink currents at ss_cold stayed outside their 5% band 40
-   us after each enable, because the z nodes slewed back one after another,
-   and the en_toggle deck at tt reads 8.2 mV and 0.033 dB with it. The cell
-   has 328 devices, and a filter bench takes about four times as long as
-   with the first cut. Most of the time goes to the operating points of the
-   trim search (2 min 43 s of 4 min 43 s in the thd deck at tt), each of
-   which needs true gmin stepping. The THD deck now steps at most 33 ns (100
-   points a period, -50.39 against -50.36 dBc at tt).
+7.6 Operating point at ff_hot and the z node hold
+   The z node hold (a transmission gate from each z node to vcm, closed
+   while settle is high) made the whole filter's operating point fail at
+   ff_hot in every filter bench. Fresh operating points at ff_hot, ss_cold
+   and tt 85 C, codes 0, 8 and 15, converged at all nine points without the
+   hold and failed at ff_hot at all three codes with gates driven from en
+   instead of settle, so the gating was not the cause. Nodesets on the
+   reference, more source or gmin steps and a weak pull-up on the settle
+   timer did not help either. With the PMOS of each gate removed (its n-well
+   diode sat on the z node) all nine points converge with the gates on
+   settle, so the hold is now one NMOS per z node. It is needed: without it
+   the z nodes start at 0 V after the supply ramp and slew back for over 40
+   us at ss_cold, and the sink and tail lines, coupled to them through their
+   mirror gates, miss the 5% band of the start-up bench for as long. The
+   first Newton solve also takes up to 400 iterations (itl1) at ss_cold, code
+   8, before gmin stepping.
 
-7.7 Layout wiring on the conveyor inputs
+7.7 Run time
+   The cell has 328 devices, and a filter bench takes about four times as
+   long as with the first cut. Most of the time goes to the operating points
+   of the trim search (2 min 43 s of 4 min 43 s in the thd deck at tt), each
+   of which needs true gmin stepping, so sparser sweeps save little (200
+   points a decade instead of 1000 saved 7%). KLU converged to a state with
+   no corner at all, and gmin stepping in ten fixed steps failed where the
+   default passed. The THD deck now steps at most 33 ns (100 points a
+   period, -50.39 against -50.36 dBc at tt). The extracted cell has each
+   unit as its own device (744 against 327) and 4890 capacitors, and a
+   filter deck on it takes about four times as long again.
+
+7.8 Layout wiring on the conveyor inputs
    The first drawn cell put 111 to 121 fF on p and n and up to 320 fF on xa
    and xb, and the lone-cell loop fell from 60 to 44 deg. Conveyors beside
    the pins, signal tracks alone and spaced spines brought it to 50 deg.
    Magic counts the bends of a snaked res_high_po, so its segment length is
    fitted to the extraction.
+
+7.9 Trim range off centre
+   The first whole run of the second cut read a highest corner of 95.7 kHz
+   at ss_cold (code 15) and a lowest of 94.6 kHz at ff_hot (code 0), so the
+   range sat 5% low and the trimmed corner at ss_cold 85 C was 9.1% off.
+   The two rows leave a window of 4.5% to 5.7% for a shift, because the
+   span (1.72 in fc) only just covers the process spread (1.68 at code 8).
+   Every capacitor was scaled by 1/1.051, the window's centre, which keeps
+   the Butterworth ratios and moved the corners to 100.4 kHz at ss_cold and
+   99.4 kHz at ff_hot, and the trimmed error at ss_cold 85 C to 4.6% (signoff
+   sim trim and fc at each corner, schematic). The noise at ff_hot rose from
+   134 to 139 uVrms.

@@ -29,43 +29,40 @@ xbuffer vdd vss ibuf z1 out buffer
 * ---------------------------------------------------------------------------
 * Capacitors
 * ---------------------------------------------------------------------------
-* C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 16 pF,
-* with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13 between
-* 100 and 300 kHz, buffer input 0.03, wiring 0.05). Top plate first, so the
-* bottom plates are on in and vss and never load z1.
-xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=88.71  L=88.71 
-xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=126.34 L=126.34
-xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=139.49 L=139.49
-xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=124.75 L=124.75
+* C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 15.22
+* pF, with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13
+* between 100 and 300 kHz, buffer input 0.03, wiring 0.05). All four are
+* 1/1.051 of the Butterworth values for 16 pF, which centres the trim range
+* between ss_cold (highest code) and ff_hot (lowest code). Top plate first,
+* so the bottom plates are on in and vss and never load z1.
+xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=86.49  L=86.49 
+xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=123.23 L=123.23
+xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=136.06 L=136.06
+xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=121.68 L=121.68
 
 * ---------------------------------------------------------------------------
 * z node hold
 * ---------------------------------------------------------------------------
-* While settle is high (en low, and the first microseconds after en rises)
-* every z node is held at vcm through a transmission gate. Without it the
-* nodes drift while the filter is off, and after an enable z2 to z4 slew
-* back one after another through the x outputs, which takes over 40 us.
-* L 0.5 um keeps the off leakage well under the offset budget at ff_hot.
-xhinvp  settleb  settle   vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+* While en is low every z node is held at vcm. Without it the nodes drift
+* while the filter is off, then slew back one after another through the x
+* outputs for over 40 us after the next enable, disturbing the sink and tail
+* lines through their mirror gates. Holds on the bias's settle timer or on a
+* power-on delay stopped the whole filter's operating point from converging
+* (in source stepping, and at ff_hot), and so did a PMOS beside each NMOS
+* (an n-well diode on each z node). L 0.5 um keeps the off leakage well
+* under the offset budget at ff_hot.
+xhinvp  enb      en       vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 +        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhinvn  settleb  settle   vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+xhinvn  enb      en       vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh1n    z1       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xh1     z1       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh1p    z1       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-+        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh2n    z2       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xh2     z2       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh2p    z2       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-+        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh3n    z3       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xh3     z3       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh3p    z3       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-+        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xh4n    z4       settle   vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xh4     z4       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh4p    z4       settleb  vcm  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1
-+        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

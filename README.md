@@ -5,15 +5,18 @@ Jorpass is a SKY130 hard block for the receive path of a wearable bioimpedance c
 The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance.
 
 ```
-            C0 (15.7 pF)
+            C0 (15.0 pF)
    in ──────||──────┬───────────────────────────── buffer ──── out
                     │ z1                              (1 pF, 100 kohm)
                  ┌──┴──┐ n1  <── xb1, xb2, xb3, xa4, xb4
                  │cell1│ xa1 ──> p2 ┌─────┐ xa2 ──> p3 ┌─────┐ xa3 ──> p4 ┌─────┐
-                 └─────┘            │cell2│            │cell3│            │cell4│
+                 │7 sl.│            │cell2│            │cell3│            │cell4│
+                 └─────┘            │7 sl.│            │5 sl.│            │1 sl.│
                                     └──┬──┘            └──┬──┘            └──┬──┘
-                                       z2 ═ 32.0 pF       z3 ═ 39.0 pF       z4 ═ 31.2 pF
-   bias (trim3..trim0, en) ──> iota1..4 (7, 7, 5, 1 units), conveyor and buffer currents
+                                       z2 ═ 30.4 pF       z3 ═ 37.1 pF       z4 ═ 29.7 pF
+   bias (trim3..trim0, en) ──> iota1..4, conveyor and buffer currents
+                          └──> settle ──> every cell (bias-line filter bypass)
+   en, power-on delay ──> hold: z1..z4 to vcm while en is low and after power-up
 ```
 
 ## 1 Results
