@@ -279,25 +279,30 @@ trim and settle timer in the bias, drawn cdta).
    and the conveyor lines kept 2 of 3 units. The NMOS reference now runs
    from 20 tail units into 16 sink units (2.6 uA, same density), and the
    settle timer capacitor is three times larger (W 30 um). The start-up
-   bench then read 10.0, 11.5 and 14.3 us at tt, ss_cold and ff_hot
-   (signoff sim startup at each corner, schematic).
+   bench reads each line at a device whose drain sits on a replica diode
+   (MR4, MCS), because a slice tail or follower sink also reads the z nodes.
+   It then gives 10.7, 11.9 and 14.3 us at tt, ss_cold and ff_hot (signoff
+   sim startup at each corner, schematic).
 
-7.6 Operating point at ff_hot and the z node hold
-   The z node hold (a transmission gate from each z node to vcm, closed
-   while settle is high) made the whole filter's operating point fail at
-   ff_hot in every filter bench. Fresh operating points at ff_hot, ss_cold
-   and tt 85 C, codes 0, 8 and 15, converged at all nine points without the
-   hold and failed at ff_hot at all three codes with gates driven from en
-   instead of settle, so the gating was not the cause. Nodesets on the
-   reference, more source or gmin steps and a weak pull-up on the settle
-   timer did not help either. With the PMOS of each gate removed (its n-well
-   diode sat on the z node) all nine points converge with the gates on
-   settle, so the hold is now one NMOS per z node. It is needed: without it
-   the z nodes start at 0 V after the supply ramp and slew back for over 40
-   us at ss_cold, and the sink and tail lines, coupled to them through their
-   mirror gates, miss the 5% band of the start-up bench for as long. The
-   first Newton solve also takes up to 400 iterations (itl1) at ss_cold, code
-   8, before gmin stepping.
+7.6 Operating point and the z node hold
+   Without a hold the z nodes drift while en is low and slew back one after
+   another for over 40 us after the next enable, and the sink and tail
+   lines, coupled to them through their mirror gates, leave their 5% band
+   for as long. A transmission gate from each z node to vcm, closed while
+   settle is high, fixed that but stopped the whole filter's operating point
+   from converging at ff_hot in every filter bench. Fresh operating points at
+   ff_hot, ss_cold and tt 85 C, codes 0, 8 and 15, converged at all nine
+   points without a hold. With transmission gates on en they failed at
+   ff_hot at all three codes, and with the NMOS alone they converged at all
+   nine, so the PMOS of each gate (an n-well diode on the z node) was the
+   cause. With NMOS only, gates on settle still failed in source stepping at
+   ff, 27 C (the timer's state is open until the bias has converged), and
+   gates on en combined with a power-on delay failed at ff_hot, 85 C.
+   Nodesets on the reference, other gmin and source stepping and a weak
+   pull-up on the timer did not help. The hold is now one NMOS per z node,
+   on while en is low. It does not act when the supply ramps with en already
+   high (signoff/pending). The first Newton solve also needs up to 400
+   iterations (itl1) at ss_cold, code 8.
 
 7.7 Run time
    The cell has 328 devices, and a filter bench takes about four times as
