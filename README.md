@@ -65,7 +65,7 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---------|--------------|
 | `make typical` | netlists the cells with xschem and runs the main benches at tt, without mismatch samples; it fails at the end while a row is missed (fc_trimmed and noise at tt) |
-| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, runs the tests and `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout=`), and prints `signoff/pending` |
 
 Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`.
 
@@ -75,6 +75,7 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make trim-mismatch` | trim bench on 300 mismatch samples at tt, with the mean plus 3 sigma of the largest step held to 3.95% |
 | `make crossings` | start-up, buffer loop and gm tracking at the crossings of the ranges (`benches/crossings.toml`), and the fc bench over vdd 1.7, 1.8, 1.9 V, 0, 27, 85 C and tt, ss, ff |
 | `make en-toggle` | the restart bench at tt, ss_cold and ff_hot |
+| `make drawn` | `signoff run` on the filter with the extracted cdta in all four positions, which takes about four times as long as on the schematic |
 
 `SIM_JOBS` sets the number of simulations at a time (8 by default).
 
@@ -85,6 +86,9 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | path | content |
 |------|---------|
 | `xschem/bias.sch`, `cdta.sch`, `buffer.sch` | leaf cells with their symbols |
+| `xschem/cdta_gen.py`, `cdta_draw.py` | write `cdta.sch` from its device table (seven regular slices) and draw it |
+| `xschem/bias_trim_array.py` | writes the trim unit array of `bias.sch` (with tests) |
+| `layout/cdta.tcl` | Magic script that draws the cdta (`make layout`); `layout/cdta_png.py` renders `doc/cdta_layout.png` |
 | `spice/jorpass.spice`, `spice/jorpass_core.spice` | the filter, hand-written |
 | `benches/` | ngspice testbenches, one per row group, and their shared includes |
 | `benches/noise_groups.py` | sums the noise contributions by z node (with tests) |
@@ -93,7 +97,8 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `benches/spread.inc` | worst spread of gm R over temperature, used by the gm tracking bench (with tests) |
 | `benches/sample_stats.py` | mean, sigma and worst sample of a figure over mismatch samples (with tests) |
 | `benches/crossings.toml` | the corners at the crossings of the ranges, for `make crossings` |
-| `signoff/jorpass.toml` | sign-off configuration; `jorpass.limits.toml` is the locked copy |
+| `signoff/jorpass.toml` | sign-off configuration of the filter; `jorpass.limits.toml` is the locked copy |
+| `signoff/cdta.toml` | sign-off configuration of the drawn cdta (DRC, LVS, the lone-cell loop on the extracted cell); `cdta.limits.toml` is the locked copy |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
 | `tests/` | tests, their cases and the planted faults |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
