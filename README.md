@@ -87,7 +87,7 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `xschem/bias.sch`, `cdta.sch`, `buffer.sch` | leaf cells with their symbols |
 | `spice/jorpass.spice`, `spice/jorpass_core.spice` | the filter, hand-written |
 | `benches/` | ngspice testbenches, one per row group, and their shared includes |
-| `benches/noise_groups.py` | sums the noise contributions by z node (with tests) |
+| `benches/noise_groups.py` | sums the noise contributions by z node and by device function (with tests) |
 | `benches/tone_window.inc` | tone gain and mean offsets over a time window, used by the restart bench (with tests) |
 | `benches/loop_margin.inc` | phase margin of loops from their return ratios, used by the conveyor loop benches (with tests) |
 | `benches/spread.inc` | worst spread of gm R over temperature, used by the gm tracking bench (with tests) |
