@@ -332,5 +332,14 @@ trim and settle timer in the bias, drawn cdta).
    Every capacitor was scaled by 1/1.051, the window's centre, which keeps
    the Butterworth ratios and moved the corners to 100.4 kHz at ss_cold and
    99.4 kHz at ff_hot, and the trimmed error at ss_cold 85 C to 4.6% (signoff
-   sim trim and fc at each corner, schematic). The noise at ff_hot rose from
-   134 to 139 uVrms.
+   sim trim and fc at each corner, schematic). ff_hot now picks code 0, and
+   its noise reads 150.8 uVrms against 150 in the CI run. With the
+   transmission-gate hold of 7.6 the same bench had read 138.9 uVrms at the
+   same code (99.37 kHz at 27 C), and with the NMOS hold and with no hold at
+   all it reads 150.8 uVrms, with reference currents of 1.214 and 1.230 uA.
+   The cause of that difference is not known. Shifting the corners with the
+   reference resistor instead (L 637.9 um, capacitors as before) read 146.0
+   uVrms at ff_hot but left a lowest corner of 100.1 kHz there, because the
+   range then only just spans the process spread (a window of 0.03%). Open:
+   the scaling of section 5 of the architecture (every capacitor and gm by
+   k, k_max 1.95) would take the noise down by the square root of k.

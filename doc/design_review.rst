@@ -9,11 +9,12 @@ The plan was reviewed before design by reviewers who had no part in it, by
 reading and calculation. A second reading of the plan and the specification
 added cases A1 and A2, and cases B1 and B2 were found while the first-cut
 benches were written. Cases R12 to R16 come from the second review, after
-the first cut. The second cut of the cells, which answers most of them, is
-kept in the history and not in the tree (design notes, section 7). The table
-below gives each finding with its failing case, its severity, the fix and
-the test or run that covers it. A run named here is a bench of
-``signoff/jorpass.toml``; "not run yet" means what it says.
+the first cut, and the second cut of the cells (design notes, section 7),
+which is the design in the tree, answers most of them. The table below gives
+each finding with its failing case, its severity, the fix and the test or
+run that covers it. A run named here is a bench of ``signoff/jorpass.toml``
+in the CI run (``-D cdta_layout=``, schematic netlists) unless it says
+otherwise; "not run yet" means what it says.
 
 .. list-table::
    :header-rows: 1
@@ -31,18 +32,19 @@ the test or run that covers it. A run named here is a bench of
      - serious
      - C0' of 16 pF with every capacitor and gm scaled, unused conveyors
        unbiased through their own bias pins, D = 2.5, a budget per z node.
-     - ``noise`` prints the output noise and the part entering each z node
-       (``z1_uvrms`` to ``z4_uvrms``, ``core_uvrms`` for the transconductor
-       cores). It reads 228 uVrms at tt and 266 uVrms at ff_hot, so the case
-       still holds and the row is pending. ``cell_noise`` prints the z noise
-       of one loaded cell, 3.9 pA/rtHz at 100 kHz at tt.
+     - ``noise`` prints the output noise, the part entering each z node and
+       the part of each function in each cell (filters, diodes, slices,
+       followers, conveyors). It reads 123 uVrms at tt, 106 uVrms at ss_cold
+       and 150.8 uVrms at ff_hot, so the row is still pending by 0.6%.
+       ``cell_noise`` prints the z noise of one loaded cell, 2.36 pA/rtHz at
+       100 kHz at tt.
    * - R2
      - The kit's NMOS flicker noise exceeds thermal noise at 100 kHz below
        L = 20 um, which would take the total over the limit.
      - serious
      - Every device whose noise reaches a z node is a PMOS with L of at
        least 4 um or an NMOS with L of at least 20 um.
-     - ``noise`` prints ``flicker_pct`` at every corner (11% of the noise
+     - ``noise`` prints ``flicker_pct`` at every corner (4.5% of the noise
        power at tt).
    * - R3
      - A strong-inversion reference gives gm proportional to 1/(u R^2 T), an
@@ -50,12 +52,12 @@ the test or run that covers it. A run named here is a bench of
      - serious
      - Weak-inversion PMOS beta multiplier on res_high_po with the cells'
        device type and source-to-bulk bias, so gm tracks 1/R.
-     - ``gm_tracking`` prints gm times R of a cell fed by the bias at 0, 27
-       and 85 C at tt. It spreads by 17%, because the reference is not
-       proportional to absolute temperature at the pair's current density
-       (design notes 3.7), so the case still holds in another form. The
-       other corners and the fc_untrimmed against 1/(RC) comparison are not
-       run yet.
+     - ``gm_tracking`` prints the worst spread of gm times R of a cell fed
+       by the bias over 0, 27 and 85 C, at 1, 5 and 7 slices and codes 0, 8
+       and 15, at every corner: 2.91% at tt, 2.09% at ss_cold and 3.71% at
+       ff_hot against 1% (first cut 17%). fc_trimmed is met (4.6% at
+       ss_cold 85 C), but the case holds in a smaller form. The
+       fc_untrimmed against 1/(RC) comparison is not run yet.
    * - R4
      - Trim steps of 3.74% to 3.80% leave 0.2% for mismatch at the 7 to 8
        carry.
@@ -63,9 +65,9 @@ the test or run that covers it. A run named here is a bench of
      - Strong-inversion trim units of at least 40 um2, one cascoded mirror,
        fc found by bisection to 0.01%.
      - ``trim`` at every corner and with 10 mismatch samples at tt: steps of
-       3.05% to 3.66% in nine samples, the tenth refused by the operating
-       point check (R7). ``make trim-mismatch`` runs 300 samples at tt and
-       judges the mean plus 3 sigma of the largest step (see section 2).
+       3.22% to 3.94%, every sample met. ``make trim-mismatch`` runs 300
+       samples at tt and judges the mean plus 3 sigma of the largest step;
+       it has been run on the first cut only (section 2).
    * - R5
      - A start-up that kicks once and never re-arms reads 0 us when settling
        is measured to its own final value, and a dead filter passes
@@ -74,11 +76,11 @@ the test or run that covers it. A run named here is a bench of
      - Settling is measured to the value at the end of the first enable,
        with no figure below half the typical current. Every filter bench
        checks its operating point before it prints.
-     - ``startup`` at every corner (2.2 to 2.7 us), and the planted fault
-       ``tests/faults/startup_no_rearm.patch``, which fails bias_startup at
-       tt and ss_cold (at ff_hot leakage restarts the faulty reference in
-       14.5 us on the loaded bench). The startup bench now loads the bias with the filter's
-       cells and reads every cell's bias diode too (9.5 us at tt). The
+     - ``startup`` at every corner, loaded by the filter's cells and
+       reading the reference and every cell's tail, sink and conveyor lines
+       (10.7, 11.9 and 14.3 us at tt, ss_cold and ff_hot), and the planted
+       fault ``tests/faults/startup_no_rearm.patch``, which fails
+       bias_startup at every corner (39.9, 39.9 and 23.7 us). The
        whole-filter run with en toggled 0, 1, 0, 1 is the ``en_toggle``
        bench (rows restart_offset and restart_gain, see R15).
    * - R6
@@ -97,11 +99,12 @@ the test or run that covers it. A run named here is a bench of
      - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
      - moderate
      - Unused conveyors unbiased, conveyor mirrors matched to 0.5%.
-     - ``op_check.inc`` prints z1 to z4 minus vcm in every run. Mismatch
-       sample 3 at tt leaves z4 454 mV off vcm, so the case holds and the
-       mismatch rows are pending. ``make offsets`` (100 samples at tt, mid-scale
-       code) gives z4 a mean of -9.4 mV and a sigma of 33.3 mV, so the mean size
-       plus 3 sigma is 109 mV against 50 mV and the case holds on the first cut.
+     - ``op_check.inc`` prints z1 to z4 minus vcm in every run, and every
+       one of the 30 mismatch samples of the CI run passes it. ``make
+       offsets`` (100 samples at tt, mid-scale code) gave z4 a mean of
+       -9.4 mV and a sigma of 33.3 mV on the first cut, so the mean size plus
+       3 sigma was 109 mV against 50 mV. It has not been rerun on the second
+       cut.
    * - R8
      - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
      - moderate
@@ -114,20 +117,24 @@ the test or run that covers it. A run named here is a bench of
      - moderate
      - The loop gain of all four active conveyors is measured in place.
      - ``conveyor_loop`` at every corner, printing n1 and each p input
-       apart: 65.4 to 68.8 deg, n1 the worst.
+       apart: 59.8 to 66.2 deg, n1 the worst. ``cell_loop`` in
+       ``signoff/cdta.toml`` loads a lone drawn cell as n1: 50.2 deg at tt on
+       the extracted cell.
    * - R10
      - The MIM edge term and an uncascoded trim mirror eat the span margin.
      - moderate
      - MIM plates of at least 30 um, res_high_po of at least 2 um width,
        cascoded trim mirror.
-     - ``trim`` at every corner. The highest corner at ss_cold is 94.1 kHz,
-       so the case still holds and trim_span_high is pending.
+     - ``trim`` at every corner: highest corner 100.4 kHz at ss_cold and
+       lowest 99.3 kHz at ff_hot, both met, with about 0.5% to spare once the
+       capacitors were scaled to centre the range (design notes 7.9).
    * - R11
      - A degeneration factor of 4 puts the x output noise at its floor.
      - moderate
      - D = 2.5.
-     - ``thd`` at every corner: -42.1 to -47.0 dBc at 100 mVpp, -33.9 to
-       -37.2 dBc at 200 mVpp (stretch). ``noise`` as for R1.
+     - ``thd`` at every corner: -45.8 to -53.2 dBc at 100 mVpp, -34.8 to
+       -43.4 dBc at 200 mVpp (stretch, missed at ss_cold). ``noise`` as for
+       R1.
    * - R12
      - The model leaves out the cells' delay. At 25 ns per cell the
        transistors sit 0.54 dB above a delay-free model near 112 kHz.
@@ -140,36 +147,36 @@ the test or run that covers it. A run named here is a bench of
        than the diode it hides.
      - serious
      - The filter's own noise counts (R C^2 of about 10 Mohm pF^2 or more).
-     - Built in the second cut (triode NMOS of 0.1 to 0.3 Mohm into 10 pF,
-       R C^2 near 28 Mohm pF^2). Its schematic reads 118.5 uVrms at tt
-       (signoff run) and 145.4 uVrms at ff_hot (noise bench with a stand-in
-       bias of the old netlist cut to the new currents), with a bias group
-       of 2.3 uVrms.
-       The first cut in the tree has no filters.
+     - Triode NMOS filters of 0.1 to 0.3 Mohm into the mirror gates (R C^2
+       near 17 Mohm pF^2 on the tail and conveyor lines, the 23 pF of sink
+       gates on the sink line). ``noise`` prints each cell's filters: 5.3
+       uVrms at ff_hot for all four cells together, and 5.2 uVrms for the
+       reference diodes they hide.
    * - R14
      - Scaling every capacitor and gm by k breaks the current limit when
        the cells take 330 uA.
      - serious
      - Cells within 260 uA at tt; ``supply`` prints k_max.
      - ``supply`` prints the current of each block and k_max: 1.59 on the
-       first cut at tt (212 uA of cells), 1.98 on the second cut (173 uA).
+       first cut at tt (212 uA of cells), 1.95 on the second cut (283 uA in
+       all).
    * - R15
      - Filtered bias lines settle in tens of microseconds, unseen by a start-up
        bench on the bias alone, and the en toggle run had no time limit.
      - serious
      - Bypass switches on settle, a start-up bench loaded by the cells, and
        an en toggle run judged 20 us after each enable.
-     - ``startup`` loads the bias with the whole filter. ``en_toggle``
-       (project rows restart_offset and restart_gain) reads 683 mV and
-       0.98 dB at tt on the first cut after the first enable, so both rows
-       are pending. On the second cut the filtered lines are still slewing
-       when settle falls (design notes 7.5).
+     - ``startup`` loads the bias with the whole filter (14.3 us worst).
+       ``en_toggle`` (project rows restart_offset and restart_gain) reads
+       28.8 mV and 0.059 dB worst, at ss_cold, with the z nodes held at vcm
+       while en is low. A supply ramp with en already high is not covered
+       (signoff/pending).
    * - R16
      - One leaf at 7:7:5:1 currents cannot match densities in every cell.
      - serious
      - Seven unit slices in groups of 1, 2 and 4 selected by s1, s2, s4.
-     - Built in the second cut, where gm R spreads by 1.98% at tt over 1, 5
-       and 7 slices and codes 0, 8, 15 (gm_tracking). Not in the tree.
+     - ``gm_tracking`` at every corner over 1, 5 and 7 slices and codes 0,
+       8 and 15 (R3): 2.09% to 3.71%, the row pending.
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at
@@ -188,10 +195,11 @@ the test or run that covers it. A run named here is a bench of
      - moderate
      - A configuration of kind analog for the drawn cdta, and the extracted
        netlist in all four positions of every filter deck.
-     - The second cut has ``layout/cdta.tcl`` and ``signoff/cdta.toml``
-       (DRC clean, LVS match on 328 devices, the planted missing body tie
-       caught by LVS), kept in the history with the cells it draws. In the
-       tree no configuration covers a drawn cell, and the item is pending.
+     - ``layout/cdta.tcl`` and ``signoff/cdta.toml``: DRC clean, LVS match,
+       the planted missing body tie caught by LVS, and ``cell_loop`` on the
+       extracted cell (50.2 deg at tt). ``signoff/jorpass.toml`` gives the
+       cdta its layout key, but CI runs the filter with ``-D cdta_layout=``
+       and ``make drawn`` has not been run to the end (signoff/pending).
    * - B1
      - The planned init line ``optran 0 0 0 100n 10u 0`` skips Newton, gmin
        and source stepping and always takes the transient operating point.
@@ -206,14 +214,18 @@ the test or run that covers it. A run named here is a bench of
      - moderate
      - rshunt of 10 Gohm and pivrel of 1e-2 in [spice] options, one
        operating point per trim code in the fc search (design notes 5.5).
-     - Every bench of the sign-off run converges at every corner. The
-       margin is thin and is not covered by a test of its own.
+     - Every bench of the CI run converges at every corner and sample, with
+       itl1 of 400 and the z hold on NMOS only (design notes 7.6). The
+       margin is thin. ``tests/test_op_check.py`` and
+       ``tests/test_trim_search.py`` require a failed operating point to
+       stop the run.
 
 2 Runs outside CI
 =================
 
 The runs below are make targets, too long for CI. They were run on the first
-cut, the design in the tree, on a machine shared with other simulations.
+cut, on a machine shared with other simulations, and have not been rerun on
+the second cut.
 Each line names the target that made its figures.
 
 .. list-table::

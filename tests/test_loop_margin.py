@@ -1,27 +1,14 @@
 # =============================================================================
 # test_loop_margin.py : phase margins of loop_margin.inc
 # =============================================================================
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "loop_margin_known.sp"
+from deck import figures, run
 
 
 def run_case(tmp_path, replace=()):
-    deck = CASE.read_text().replace("../../benches/", str(ROOT / "benches") + "/")
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    path = tmp_path / "case.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+_deg) = (\S+)$", result.stdout, re.MULTILINE))
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    result = run("loop_margin_known.sp", tmp_path, replace)
+    return result.returncode, figures(result.stdout, r"\w+_deg")
 
 
 def test_known_margins_p_worse(tmp_path):
@@ -55,6 +42,8 @@ def test_phase_wrapped_below_minus_180(tmp_path):
     [("let wc    = 2 * pi * 7e6", "let wc    = 2 * pi * 2e9")],
     [("let p_k   = wc", "let p_k   = 0.01 * wc")],
 ], ids=["below_sweep", "above_sweep", "second_loop_below"])
+
+
 def test_no_crossing_fails(tmp_path, replace):
     status, figures = run_case(tmp_path, replace)
     assert status != 0

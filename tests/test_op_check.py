@@ -1,43 +1,27 @@
 # =============================================================================
 # test_op_check.py : operating point check of op_check.inc
 # =============================================================================
-import os
-import pathlib
 import re
-import subprocess
-import tomllib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "op_check_known.sp"
+from deck import run
+
 STOP = "operating point check failed: no figure is printed"
 FIGURE = re.compile(r"^figure = ", re.MULTILINE)
 ECHO = re.compile(r"^operating point: z1 (\S+) z2 (\S+) z3 (\S+) z4 (\S+) out (\S+) mV, "
                   r"reference (\S+) uA$", re.MULTILINE)
 
 
-def project_init():
-    with open(ROOT / "signoff" / "jorpass.toml", "rb") as file:
-        return tomllib.load(file)["spice"]["init"]
-
-
-def run_case(tmp_path, replace=()):
-    deck = CASE.read_text().replace("../../benches/", str(ROOT / "benches") + "/")
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    (tmp_path / "case.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *project_init()]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    return result.returncode, result.stdout, result.stdout + result.stderr
-
-
 def assert_stopped(status, stdout):
     assert status != 0
     assert STOP in stdout
     assert not FIGURE.search(stdout)
+
+
+def run_case(tmp_path, replace=()):
+    result = run("op_check_known.sp", tmp_path, replace, init=True)
+    return result.returncode, result.stdout, result.stdout + result.stderr
 
 
 def test_settled_filter_goes_on(tmp_path):
@@ -65,6 +49,8 @@ def test_reference_just_above_half_goes_on(tmp_path):
     [("vz1   z1   0    0.955", "vz1   z1   0    1.000")],
     [("iref  ref  0    1.03u", "iref  ref  0    0.50u")],
 ], ids=["z4_high", "out_low", "z1_high", "reference_low"])
+
+
 def test_off_operating_point_stops(tmp_path, replace):
     status, stdout, _ = run_case(tmp_path, replace)
     assert_stopped(status, stdout)
@@ -80,6 +66,8 @@ def test_failed_op_stops(tmp_path):
     [("vz3   z3   0", "vz3   z3x  0")],
     [("xbias vdd  bias", "xref  vdd  bias")],
 ], ids=["z3_missing", "reference_missing"])
+
+
 def test_missing_input_stops(tmp_path, replace):
     status, stdout, _ = run_case(tmp_path, replace)
     assert_stopped(status, stdout)

@@ -1,27 +1,14 @@
 # =============================================================================
 # test_spread.py : gm R spreads of spread.inc
 # =============================================================================
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "spread_known.sp"
+from deck import figures, run
 
 
 def run_case(tmp_path, replace=()):
-    deck = CASE.read_text().replace("../../benches/", str(ROOT / "benches") + "/")
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    path = tmp_path / "case.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(spread_\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    result = run("spread_known.sp", tmp_path, replace)
+    return result.returncode, figures(result.stdout, r"spread_\w+")
 
 
 def test_known_spreads_first_worst(tmp_path):
@@ -49,6 +36,8 @@ def test_last_case_worst(tmp_path):
     [("compose r_values ", "compose r_other  ")],
     [("let temps_per_case = 3", "let temps_per_case = 4")],
 ], ids=["gm_zero", "r_zero", "r_short", "r_missing", "partial_case"])
+
+
 def test_bad_input_fails(tmp_path, replace):
     status, figures = run_case(tmp_path, replace)
     assert status != 0

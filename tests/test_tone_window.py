@@ -1,27 +1,13 @@
 # =============================================================================
 # test_tone_window.py : tone gain and offsets of tone_window.inc
 # =============================================================================
-import pathlib
-import re
-import subprocess
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "tone_window_known.sp"
+from deck import figures, run
 
 
 def run_case(tmp_path, replace=()):
-    deck = CASE.read_text().replace("../../benches/", str(ROOT / "benches") + "/")
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    path = tmp_path / "case.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(win_\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    return {name: float(value) for name, value in figures.items()}
+    return figures(run("tone_window_known.sp", tmp_path, replace).stdout, r"win_\w+")
 
 
 def test_known_gain_and_offset(tmp_path):

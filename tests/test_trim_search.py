@@ -1,36 +1,16 @@
 # =============================================================================
 # test_trim_search.py : code pick and run temperature of trim_search.inc
 # =============================================================================
-import os
-import pathlib
-import re
-import subprocess
-import tomllib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "trim_search_known.sp"
+from deck import figures, run
+
 STOP = "trim search failed: the op gave no run temperature at node tmon"
 
 
-def project_init():
-    with open(ROOT / "signoff" / "jorpass.toml", "rb") as file:
-        return tomllib.load(file)["spice"]["init"]
-
-
 def run_case(tmp_path, replace=()):
-    deck = CASE.read_text().replace("../../benches/", str(ROOT / "benches") + "/")
-    for old, new in replace:
-        assert old in deck
-        deck = deck.replace(old, new)
-    (tmp_path / "case.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *project_init()]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    return (result.returncode, {name: float(value) for name, value in figures.items()},
-            result.stdout + result.stderr)
+    result = run("trim_search_known.sp", tmp_path, replace, init=True)
+    return result.returncode, figures(result.stdout), result.stdout + result.stderr
 
 
 def test_known_pick_at_run_temperature(tmp_path):

@@ -2,7 +2,7 @@
 
 Jorpass is a SKY130 hard block for the receive path of a wearable bioimpedance chip: a fourth-order Butterworth high-pass gm-C filter with a 100 kHz corner, which passes the 250 kHz to 1 MHz carriers and strips ECG, motion artefacts and electrode drift. It runs from 1.7 to 1.9 V over 0 to 85 C.
 
-The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance.
+The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance. Each cell's transconductor is made of seven unit slices in groups of 1, 2 and 4 (7, 7, 5 and 1 slices in cells 1 to 4), and every bias line enters a cell through a low-pass filter, bypassed while the bias's settle output is high. The cdta is drawn (`layout/cdta.tcl`, 350 um by 485 um).
 
 ```
             C0 (15.0 pF)
@@ -21,40 +21,40 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the state of the first cut on transistors, which is the design in the tree. Every figure comes from the schematic netlists (no drawn cell is in the filter yet, and the model is not built). The run column names what made it: `signoff run signoff/jorpass.toml` whole (as CI runs it), or a make target of section 2. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines, a bias with a 47/62 ratio trim and a settle timer, and a z node hold on en. The figures come from `signoff run signoff/jorpass.toml -D cdta_layout=` as CI runs it, on the schematic netlists (the drawn cdta is judged on its own by `signoff/cdta.toml`, and the filter on the extracted cell, `make drawn`, has not been run to the end). The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 12.7 % | 19.3 % | ss_cold temp=85 | fc | schematic | signoff run |
-| -3 dB corner error at mid-scale (stretch) | at most 15 % | 15.6 % | 34.6 % | ss_cold temp=85 | fc | schematic | signoff run |
-| largest trim step, 27 C | at most 4 % | 3.53 % | 3.53 % | tt | trim | schematic | signoff run |
-| smallest trim step, 27 C | at least 0 % | 3.24 % | 2.97 % | ss_cold | trim | schematic | signoff run |
-| lowest corner over the codes, 27 C | at most 100 kHz | 74.5 kHz | 98.4 kHz | ff_hot | trim | schematic | signoff run |
-| highest corner over the codes, 27 C | at least 100 kHz | 122 kHz | 94.1 kHz | ss_cold | trim | schematic | signoff run |
-| gain at 500 kHz | -1 to +1 dB | 0.324 dB | 0.362 dB | ss_cold | ac | schematic | signoff run |
-| attenuation at 25 kHz | at least 42 dB | 50.1 dB | 44.5 dB | ff_hot | ac | schematic | signoff run |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 228 uVrms | 266 uVrms | ff_hot | noise | schematic | signoff run |
-| THD, 300 kHz, 100 mVpp | at most -40 dBc | -43.5 dBc | -42.1 dBc | ss_cold | thd | schematic | signoff run |
-| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -34.5 dBc | -33.9 dBc | ss_cold | thd | schematic | signoff run |
-| supply current | at most 500 uA | 325 uA | 325 uA | tt | supply | schematic | signoff run |
-| carrier gain, 500 kHz, interferer present | -1 to +1 dB | 0.347 dB | 0.391 dB | ss_cold | function | schematic | signoff run |
-| rejection of a 10 kHz interferer | at least 42 dB | 79.6 dB | 73.8 dB | ff_hot | function | schematic | signoff run |
-| buffer phase margin | at least 60 deg | 82 deg | 71.9 deg | ff_hot | buffer_loop | schematic | signoff run |
-| worst conveyor phase margin, in place | at least 45 deg | 65.4 deg | 65.4 deg | tt | conveyor_loop | schematic | signoff run |
-| gm R spread, 0 to 85 C (project row) | at most 1 % | 17.2 % | 17.2 % | tt | gm_tracking | schematic | signoff run |
-| fc error with mismatch, 10 samples | at most 8 % | 0.25 to 2.0 % in 9 samples |  | sample 3 refused by the operating point check (z4 454 mV off vcm) | fc | schematic | signoff run |
-| trim steps with mismatch, 10 samples | 0 to 4 % | 3.05 to 3.66 % in 9 samples |  | sample 3 refused | trim | schematic | signoff run |
-| THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -40.5 to -44.2 dBc in 9 samples |  | sample 3 refused | thd | schematic | signoff run |
-| bias start-up loaded by the cells, worst of three enables | at most 20 us | 9.50 us | 11.0 us | ss_cold | startup | schematic | signoff run |
-| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 683 mV | 683 mV | tt | en_toggle | schematic | signoff run |
-| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.98 dB | 3.32 dB | ss_cold | en_toggle | schematic | signoff run |
-| z4 offset, mismatch, 100 samples, mid-scale code (project run) | mean size plus 3 sigma at most 50 mV | 109 mV | | | offsets | schematic | make offsets |
-| largest trim step, mismatch, 300 samples (project run) | mean plus 3 sigma below 3.95 % | 4.02 % in 276 samples, 24 refused | | | trim | schematic | make trim-mismatch |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.60 % | 4.64 % | ss_cold temp=85 | fc | schematic | signoff run |
+| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.60 % | 33.5 % | ff_hot temp=0 | fc | schematic | signoff run |
+| largest trim step, 27 C | at most 4 % | 3.74 % | 3.87 % | ff_hot | trim | schematic | signoff run |
+| smallest trim step, 27 C | at least 0 % | 3.62 % | 3.24 % | ss_cold | trim | schematic | signoff run |
+| lowest corner over the codes, 27 C | at most 100 kHz | 75.8 kHz | 99.3 kHz | ff_hot | trim | schematic | signoff run |
+| highest corner over the codes, 27 C | at least 100 kHz | 130 kHz | 100.4 kHz | ss_cold | trim | schematic | signoff run |
+| gain at 500 kHz | -1 to +1 dB | -0.142 dB | -0.148 dB | ff_hot | ac | schematic | signoff run |
+| attenuation at 25 kHz | at least 42 dB | 49.1 dB | 47.6 dB | ff_hot | ac | schematic | signoff run |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 123 uVrms | 150.8 uVrms (not met) | ff_hot | noise | schematic | signoff run |
+| THD, 300 kHz, 100 mVpp | at most -40 dBc | -50.3 dBc | -45.8 dBc | ss_cold | thd | schematic | signoff run |
+| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -40.4 dBc | -34.8 dBc | ss_cold | thd | schematic | signoff run |
+| supply current | at most 500 uA | 283 uA | 283 uA | tt | supply | schematic | signoff run |
+| carrier gain, 500 kHz, interferer present | -1 to +1 dB | -0.131 dB | -0.140 dB | ff_hot | function | schematic | signoff run |
+| rejection of a 10 kHz interferer | at least 42 dB | 80.0 dB | 78.6 dB | ff_hot | function | schematic | signoff run |
+| buffer phase margin | at least 60 deg | 82.0 deg | 71.9 deg | ff_hot | buffer_loop | schematic | signoff run |
+| worst conveyor phase margin, in place | at least 45 deg | 59.8 deg | 59.8 deg | tt | conveyor_loop | schematic | signoff run |
+| gm R spread, 0 to 85 C, 1, 5 and 7 slices, codes 0, 8, 15 (project row) | at most 1 % | 2.91 % | 3.71 % (not met) | ff_hot | gm_tracking | schematic | signoff run |
+| fc error with mismatch, 10 samples | at most 8 % | 0.32 to 2.79 % | | sample 8 | fc | schematic | signoff run |
+| trim steps with mismatch, 10 samples | 0 to 4 % | 3.22 to 3.94 % | | sample 1 (largest) | trim | schematic | signoff run |
+| THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -50.5 to -43.4 dBc | | sample 1 | thd | schematic | signoff run |
+| bias start-up loaded by the cells, worst of three enables | at most 20 us | 10.7 us | 14.3 us | ff_hot | startup | schematic | signoff run |
+| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 8.5 mV | 28.8 mV | ss_cold | en_toggle | schematic | signoff run |
+| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.054 dB | 0.059 dB | ss_cold | en_toggle | schematic | signoff run |
+| z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.36 | 2.73 | ff_hot | cell_noise | schematic | signoff run |
+| lone-cell conveyor phase margin, drawn cdta (signoff/cdta.toml) | at least 45 deg | 50.2 deg | 50.2 deg | tt | cell_loop | extracted | signoff run |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-A second cut of the cells (seven-slice cdta with filtered bias lines, the ratio trim of strong-inversion units with a settle timer in the bias, and the cdta drawn by `layout/cdta.tcl`, DRC clean and LVS matched) is kept in the history under the commit "Second cut of the cells" and taken out of the tree by the commit after it. A whole `signoff run` of its schematics (with the settle timer three times longer) read 118.5 uVrms of noise at tt and 101 uVrms at ss_cold, a trimmed corner error of 2.5% at tt and 8.7% at ss_cold 85 C, and -50.4 dBc of THD at 100 mVpp at tt, and gave no figure at ff_hot. Its filtered bias lines still slew when settle falls after the first enable, and the z node hold switches added to the filter stop its operating point from converging at ff_hot (design notes 7.5 and 7.6), so it does not yet replace the first cut.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9, 39.9 and 23.7 us at tt, ss_cold and ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. The runs of section 2 (offsets, trim mismatch, crossings) are recorded in `doc/design_review.rst` for the first cut and have not been rerun on the second.
 
-At tt the noise bench splits the output noise by where it enters: 82, 79, 49 and 23 uVrms through z1 to z4, 154 uVrms from the transconductor cores (whose noise reaches two z nodes), 108 uVrms from the bias and 17 uVrms from the buffer, with 11% of the power in flicker noise. The response departs from a Butterworth response at its own corner by 0.35 dB at most between 100 kHz and 1 MHz (ac bench, `shape_db`).
+At ff_hot the noise bench splits the output noise by function: 107 uVrms from the gm slices, 82 uVrms from the conveyors, 64 uVrms from the pair-gate followers and their sinks, 5.3 uVrms from the bias-line filters, 5.2 uVrms from the reference diodes, 4.0 uVrms from the bias and 18.7 uVrms from the buffer, with 4% of the power in flicker noise.
 
 ## 2 Using it
 
@@ -64,7 +64,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---------|--------------|
-| `make typical` | netlists the cells with xschem and runs the main benches at tt, without mismatch samples; it fails at the end while a row is missed (fc_trimmed and noise at tt) |
+| `make typical` | netlists the cells with xschem and runs the main benches at tt on the schematic, without mismatch samples; it fails at the end if a row is missed |
 | `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout=`), and prints `signoff/pending` |
 
 Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`.
