@@ -16,7 +16,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
                                        z2 ═ 30.4 pF       z3 ═ 37.1 pF       z4 ═ 29.7 pF
    bias (trim3..trim0, en) ──> iota1..4, conveyor and buffer currents
                           └──> settle ──> every cell (bias-line filter bypass)
-   en, power-on delay ──> hold: z1..z4 to vcm while en is low and after power-up
+   en ──> hold: z1..z4 to vcm while en is low
 ```
 
 ## 1 Results
