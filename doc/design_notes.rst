@@ -315,7 +315,7 @@ trim and settle timer in the bias, drawn cdta).
    period, -50.39 against -50.36 dBc at tt). The extracted cell has each
    unit as its own device (744 against 327) and 4890 capacitors, and a
    filter deck on it takes about four times as long again. A whole CI run
-   on the schematic took 54 minutes on 8 cores, against 30, and the
+   on the schematic took 49 and 54 minutes on 8 cores, against 30, and the
    start-up, function and thd decks 3.5 to 5.5 minutes each at one corner
    with eight runs at a time, against 3 (signoff/pending). Open.
 
