@@ -101,10 +101,10 @@ otherwise; "not run yet" means what it says.
      - Unused conveyors unbiased, conveyor mirrors matched to 0.5%.
      - ``op_check.inc`` prints z1 to z4 minus vcm in every run, and every
        one of the 30 mismatch samples of the CI run passes it. ``make
-       offsets`` (100 samples at tt, mid-scale code) gave z4 a mean of
-       -9.4 mV and a sigma of 33.3 mV on the first cut, so the mean size plus
-       3 sigma was 109 mV against 50 mV. It has not been rerun on the second
-       cut.
+       offsets`` (100 samples at tt, mid-scale code) gives z4 a mean of
+       -8.2 mV and a sigma of 31.7 mV on the second cut, so the mean size
+       plus 3 sigma is 103 mV against 50 mV (109 mV on the first cut), and
+       the case holds.
    * - R8
      - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
      - moderate
@@ -223,9 +223,9 @@ otherwise; "not run yet" means what it says.
 2 Runs outside CI
 =================
 
-The runs below are make targets, too long for CI. They were run on the first
-cut, on a machine shared with other simulations, and have not been rerun on
-the second cut.
+The runs below are make targets, too long for CI, run on a machine shared
+with other simulations. ``make offsets`` was run on both cuts; the others were
+run on the first cut only and have not been rerun on the second.
 Each line names the target that made its figures.
 
 .. list-table::
@@ -237,9 +237,11 @@ Each line names the target that made its figures.
      - Result
    * - ``make offsets``
      - Operating point of 100 mismatch samples at tt, mid-scale code (R7).
-     - z1 to z3 and out: mean size plus 3 sigma of 16 to 21 mV. z4: mean
-       -9.4 mV, sigma 33.3 mV, mean size plus 3 sigma 109 mV against
-       50 mV, worst sample -125 mV (sample 3). Not met.
+     - Second cut: every sample converges. z1 to z3 and out: mean size plus
+       3 sigma of 17 to 20 mV. z4: mean -8.2 mV, sigma 31.7 mV, mean size
+       plus 3 sigma 103 mV against 50 mV, worst sample 92 mV (sample 85).
+       Not met. First cut: z4 109 mV (mean -9.4 mV, sigma 33.3 mV), worst
+       sample -125 mV.
    * - ``make trim-mismatch``
      - Trim bench on 300 mismatch samples at tt (R4).
      - 276 of 300 samples give a figure. The largest step has a mean of

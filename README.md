@@ -50,9 +50,10 @@ The table below gives the second cut on transistors, which is the design in the 
 | 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.054 dB | 0.059 dB | ss_cold | en_toggle | schematic | signoff run |
 | z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.36 | 2.73 | ff_hot | cell_noise | schematic | signoff run |
 | lone-cell conveyor phase margin, drawn cdta (signoff/cdta.toml) | at least 45 deg | 50.2 deg | 50.2 deg | tt | cell_loop | extracted | signoff run |
+| z4 offset, mismatch, 100 samples, mid-scale code (project run) | mean size plus 3 sigma at most 50 mV | 103 mV (not met) | | | offsets | schematic | make offsets |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9, 39.9 and 23.7 us at tt, ss_cold and ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. The runs of section 2 (offsets, trim mismatch, crossings) are recorded in `doc/design_review.rst` for the first cut and have not been rerun on the second.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9, 39.9 and 23.7 us at tt, ss_cold and ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets` on the second cut gives z4 a mean size plus 3 sigma of 103 mV against 50 mV over 100 samples (not met), and the trim mismatch and crossing runs are of the first cut and have not been rerun on the second.
 
 At ff_hot the noise bench splits the output noise by function: 107 uVrms from the gm slices, 82 uVrms from the conveyors, 64 uVrms from the pair-gate followers and their sinks, 5.3 uVrms from the bias-line filters, 5.2 uVrms from the reference diodes, 4.0 uVrms from the bias and 18.7 uVrms from the buffer, with 4% of the power in flicker noise.
 
