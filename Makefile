@@ -68,9 +68,9 @@ trim-mismatch: netlists
 
 crossings: netlists
 	@status=0; \
-	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSED) --samples 0 -j $(SIM_JOBS) \
+	signoff sim benches/crossings.toml $(BLOCKS) --schematic --corner $(CROSSED) --samples 0 -j $(SIM_JOBS) \
 	    --out $(RUNS)/crossings_blocks || status=1; \
-	signoff sim benches/crossings.toml fc --corner tt_grid,ss_grid,ff_grid --samples 0 -j $(SIM_JOBS) \
+	signoff sim benches/crossings.toml fc --schematic --corner tt_grid,ss_grid,ff_grid --samples 0 -j $(SIM_JOBS) \
 	    --at vdd=1.7,1.8,1.9 --at temp=0,27,85 --out $(RUNS)/crossings_filter || status=1; \
 	exit $$status
 

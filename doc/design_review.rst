@@ -224,8 +224,9 @@ otherwise; "not run yet" means what it says.
 =================
 
 The runs below are make targets, too long for CI, run on a machine shared
-with other simulations. ``make offsets`` was run on both cuts; the others were
-run on the first cut only and have not been rerun on the second.
+with other simulations. ``make offsets`` and the block part of ``make
+crossings`` were run on both cuts; the fc part of ``make crossings`` and ``make
+trim-mismatch`` on the first cut only.
 Each line names the target that made its figures.
 
 .. list-table::
@@ -253,10 +254,12 @@ Each line names the target that made its figures.
      - startup, buffer_loop and gm_tracking at ss_hot (1.7 V, 85 C),
        ff_cold (1.9 V, 0 C), ff_hot_low_supply (1.7 V, 85 C), and ss_cold
        and ff_hot with the passives at the opposite extreme.
-     - startup 8.2 to 11.4 us, met everywhere. buffer_loop 71.2 to
-       85.3 deg at four points; at ff_hot_passives_high the whole
-       filter's operating point fails (B2), so no figure. gm_tracking
-       15.2% to 18.8%, missed everywhere, as at the locked corners.
+     - Second cut: startup 8.6 to 19.6 us (worst ff_hot_low_supply), met
+       everywhere. buffer_loop 71.2 to 85.3 deg at four points; at
+       ff_hot_passives_high the whole filter's operating point fails (B2),
+       so no figure. gm_tracking 2.1% to 3.7%, and 10.6% at
+       ss_cold_passives_low, missed everywhere. First cut: startup 8.2 to
+       11.4 us, buffer_loop the same, gm_tracking 15.2% to 18.8%.
    * - ``make crossings``
      - fc bench (trim code picked at 27 C) over vdd 1.7, 1.8, 1.9 V, 0, 27
        and 85 C and tt, ss, ff, with typical passives.

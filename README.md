@@ -53,7 +53,7 @@ The table below gives the second cut on transistors, which is the design in the 
 | z4 offset, mismatch, 100 samples, mid-scale code (project run) | mean size plus 3 sigma at most 50 mV | 103 mV (not met) | | | offsets | schematic | make offsets |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9, 39.9 and 23.7 us at tt, ss_cold and ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets` on the second cut gives z4 a mean size plus 3 sigma of 103 mV against 50 mV over 100 samples (not met), and the trim mismatch and crossing runs are of the first cut and have not been rerun on the second.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9, 39.9 and 23.7 us at tt, ss_cold and ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets` on the second cut gives z4 a mean size plus 3 sigma of 103 mV against 50 mV over 100 samples (not met), the block part of `make crossings` on the second cut meets start-up everywhere (19.6 us worst), misses gm R everywhere (10.6% at ss_cold with the passives low) and gives no buffer figure at ff_hot with the passives high (no operating point), and the trim mismatch run and the fc part of the crossings are of the first cut.
 
 At ff_hot the noise bench splits the output noise by function: 107 uVrms from the gm slices, 82 uVrms from the conveyors, 64 uVrms from the pair-gate followers and their sinks, 5.3 uVrms from the bias-line filters, 5.2 uVrms from the reference diodes, 4.0 uVrms from the bias and 18.7 uVrms from the buffer, with 4% of the power in flicker noise.
 
