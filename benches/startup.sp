@@ -7,12 +7,12 @@
 * enable the reference current and, in each cell, the current of the tail
 * line, the sink line and the active conveyor's bias line (all behind the
 * bias-line filters) must come within 5% of their values at the end of the
-* first enable and stay there. The figure is the longest time from an en edge over
-* all of them. The tail and sink lines are read at MR4 and MCS, whose drains
-* sit on the cascode replica diodes: a slice tail or follower sink would also
-* read the z nodes, whose recovery the restart rows judge. A supply ramp
-* with en already high is not an en edge, and the z hold does not act there
-* (signoff/pending).
+* first enable and stay there. The figure is the longest time from an en
+* edge over all of them. The tail and sink lines are read at MR4 and MCS,
+* whose drains sit on the cascode replica diodes: a slice tail or follower
+* sink would also read the z nodes, whose recovery the restart rows judge. A
+* supply ramp with en already high is not an en edge, and the z hold does not
+* act there (signoff/pending).
 
 .param ramp = 10u
 .param edge = 100n

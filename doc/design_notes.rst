@@ -301,8 +301,9 @@ trim and settle timer in the bias, drawn cdta).
    Nodesets on the reference, other gmin and source stepping and a weak
    pull-up on the timer did not help. The hold is now one NMOS per z node,
    on while en is low. It does not act when the supply ramps with en already
-   high (signoff/pending). The first Newton solve also needs up to 400
-   iterations (itl1) at ss_cold, code 8.
+   high (signoff/pending). With the transmission gates, a fresh operating
+   point at ss_cold, code 8, converged with 400 Newton iterations before
+   gmin stepping (itl1) and failed with 100, so itl1 is 400.
 
 7.7 Run time
    The cell has 328 devices, and a filter bench takes about four times as
