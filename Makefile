@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # Drawn cdta cell, written as .mag and .gds by Magic's sky130 generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdta.gds
+layout: build/layout/cdta.gds build/layout/cdta_merged.spice
 
 build/layout/cdta.gds: layout/cdta.tcl
 	@mkdir -p build/layout
@@ -32,6 +32,13 @@ build/layout/cdta.gds: layout/cdta.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdta.tcl > build/layout/cdta.log 2>&1 \
 	    || { tail -20 build/layout/cdta.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/cdta.log; echo "magic wrote no layout for cdta"; exit 1; }
+
+# Its extracted netlist with parallel units merged, for the filter decks
+build/layout/cdta_merged.spice: build/layout/cdta.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
+	    || { tail -20 build/layout/extract.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/extract.log; echo "magic wrote no extracted netlist for cdta"; exit 1; }
 
 # Main benches at the typical corner, without mismatch samples. Every bench
 # runs, and the target fails at the end if a row was missed or a run failed.

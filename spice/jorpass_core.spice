@@ -29,16 +29,19 @@ xbuffer vdd vss ibuf z1 out buffer
 * ---------------------------------------------------------------------------
 * Capacitors
 * ---------------------------------------------------------------------------
-* C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 15.22
+* C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 15.69
 * pF, with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13
 * between 100 and 300 kHz, buffer input 0.03, wiring 0.05). All four are
-* 1/1.051 of the Butterworth values for 16 pF, which centres the trim range
-* between ss_cold (highest code) and ff_hot (lowest code). Top plate first,
-* so the bottom plates are on in and vss and never load z1.
-xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=86.49  L=86.49 
-xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=123.23 L=123.23
-xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=136.06 L=136.06
-xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=121.68 L=121.68
+* 1/1.019 of the Butterworth values for 16 pF. The reference resistor was
+* cut by 3% in step (bias.sch), so gm and every capacitor rose together by
+* about 3% and the noise fell by 2% (design notes 7.10). The
+* capacitor scale centres the trim range between ss_cold (highest code) and
+* ff_hot (lowest code). Top plate first, so the bottom plates are on in and
+* vss and never load z1.
+xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=90.77  L=90.77
+xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=129.33 L=129.33
+xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=142.79 L=142.79
+xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=127.69 L=127.69
 
 * ---------------------------------------------------------------------------
 * z node hold

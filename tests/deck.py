@@ -10,6 +10,11 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
+# The DC methods without the transient fallback, so an operating point that
+# they cannot find fails, as it does when the fallback fails too
+DC_ONLY = ["optran 1 1 1 0 100u 0"]
+
+
 def project_init():
     with open(ROOT / "signoff" / "jorpass.toml", "rb") as file:
         return tomllib.load(file)["spice"]["init"]
@@ -18,7 +23,7 @@ def project_init():
 def run(case, tmp_path, replace=(), init=False):
     """ngspice's result for tests/cases/CASE with the benches' includes found
     and each (old, new) pair replaced; init puts the project's [spice] init
-    lines in a .spiceinit, as signoff does."""
+    lines in a .spiceinit, as signoff does, or the lines given."""
     deck = (ROOT / "tests" / "cases" / case).read_text()
     deck = deck.replace("../../benches/", str(ROOT / "benches") + "/")
     for old, new in replace:
@@ -27,7 +32,8 @@ def run(case, tmp_path, replace=(), init=False):
     (tmp_path / "case.sp").write_text(deck)
     env = dict(os.environ)
     if init:
-        (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *project_init()]) + "\n")
+        lines = project_init() if init is True else init
+        (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *lines]) + "\n")
         env["SPICE_USERINIT_DIR"] = str(tmp_path)
     return subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=120, env=env)

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from deck import run
+from deck import DC_ONLY, run
 
 STOP = "operating point check failed: no figure is printed"
 FIGURE = re.compile(r"^figure = ", re.MULTILINE)
@@ -19,8 +19,8 @@ def assert_stopped(status, stdout):
     assert not FIGURE.search(stdout)
 
 
-def run_case(tmp_path, replace=()):
-    result = run("op_check_known.sp", tmp_path, replace, init=True)
+def run_case(tmp_path, replace=(), init=True):
+    result = run("op_check_known.sp", tmp_path, replace, init=init)
     return result.returncode, result.stdout, result.stdout + result.stderr
 
 
@@ -57,7 +57,7 @@ def test_off_operating_point_stops(tmp_path, replace):
 
 
 def test_failed_op_stops(tmp_path):
-    status, stdout, output = run_case(tmp_path, [("rleak leak 0    100k", "cleak leak 0    1p")])
+    status, stdout, output = run_case(tmp_path, [("rleak leak 0    100k", "cleak leak 0    1p")], init=DC_ONLY)
     assert "operating point could not be simulated" in output
     assert_stopped(status, stdout)
 

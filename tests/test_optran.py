@@ -1,10 +1,13 @@
 # =============================================================================
-# test_optran.py : a failed operating point stops the run
+# test_optran.py : the DC methods first, then the transient operating point
 # =============================================================================
-# The deck has a node with no DC path. ngspice's default transient fallback
-# turns it into a figure, and the project's [spice] init must stop it instead.
+# The deck has a node with no DC path, charged by 1 uA into 1 pF. The
+# project's [spice] init tries the DC methods first and only then takes the
+# transient operating point at 100 us, where the node reads 100 V; the
+# default fallback reads another time, and a zero step stops the run.
 
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -40,8 +43,17 @@ def test_default_fallback_prints_a_figure(tmp_path):
     assert "figure =" in text
 
 
-def test_project_init_stops_the_run(tmp_path):
+def test_project_init_falls_back_after_the_dc_methods(tmp_path):
     code, text = run(tmp_path, project_init())
+    assert code == 0
+    assert text.index("gmin stepping") < text.index("Transient op started")
+    assert "Transient op finished successfully" in text
+    assert float(re.search(r"figure = (\S+)", text).group(1)) == pytest.approx(1, rel=0.01)
+    assert float(re.search(r"charge = (\S+)", text).group(1)) == pytest.approx(100, rel=0.01)
+
+
+def test_zero_step_stops_the_run(tmp_path):
+    code, text = run(tmp_path, ["optran 1 1 1 0 100u 0"])
     assert "figure =" not in text
     assert code != 0
     assert "operating point could not be simulated" in text

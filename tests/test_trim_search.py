@@ -3,13 +3,13 @@
 # =============================================================================
 import pytest
 
-from deck import figures, run
+from deck import DC_ONLY, figures, run
 
 STOP = "trim search failed: the op gave no run temperature at node tmon"
 
 
-def run_case(tmp_path, replace=()):
-    result = run("trim_search_known.sp", tmp_path, replace, init=True)
+def run_case(tmp_path, replace=(), init=True):
+    result = run("trim_search_known.sp", tmp_path, replace, init=init)
     return result.returncode, figures(result.stdout), result.stdout + result.stderr
 
 
@@ -23,7 +23,7 @@ def test_known_pick_at_run_temperature(tmp_path):
 
 def test_failed_first_op_stops(tmp_path):
     # the leakage path opens at 85 C, so only the first op fails
-    status, figures, output = run_case(tmp_path, [("temper < 100", "temper < 50")])
+    status, figures, output = run_case(tmp_path, [("temper < 100", "temper < 50")], init=DC_ONLY)
     assert "operating point could not be simulated" in output
     assert status != 0
     assert STOP in output

@@ -19,13 +19,16 @@ OUT = Path(__file__).with_name("cdta.sch")
 # Sizes
 # -----------------------------------------------------------------------------
 
+# A finger count nf is the one drawn in layout/cdta.tcl: the kit's models are
+# binned on the width of one finger, and a pair drawn as four fingers of 7.5
+# um conducts unlike one finger of 30 um.
 SIZE = {
     # tail reference and slice tails
     "ref_w": 1, "ref_l": 8, "ref_m": 5,
     "tail_m": 4,
     # pair and degeneration
-    "pair_w": 30, "pair_l": 0.5, "pair_nf": 2,
-    "deg_w": 5.6, "cs_w": 7,
+    "pair_w": 30, "pair_l": 0.5, "pair_nf": 4,
+    "deg_w": 5.6, "deg_nf": 2, "cs_w": 7,
     # pair-gate followers and their sinks
     "fol_w": 8, "fol_l": 20, "fol_k": "nlvt", "mid_w": 5.5,
     "sink_w": 1, "sink_l": 20, "sink_m": 8,
@@ -37,10 +40,11 @@ SIZE = {
     "vcp_w": 0.42, "vcp_l": 2, "vcn_w": 0.5, "vcn_l": 16,
     # conveyors
     "cdio_w": 1.5, "cdio_l": 20, "cd_m": 3,
-    "shunt_w": 6, "shunt_l": 4,
+    "shunt_w": 6, "shunt_l": 4, "shunt_nf": 2,
     "cfol_w": 4, "cfol_l": 1,
-    "lsh_w": 10, "lsh_l": 1,
-    "inv_w": 2, "inv_l": 1, "rinv_l": 40,
+    "lsh_w": 10, "lsh_l": 1, "lsh_nf": 2,
+    "inv_w": 2, "inv_l": 1, "inv_nf": 2, "rinv_l": 40,
+    "ocas_w": 20, "ocas_l": 1, "ocas_nf": 4,
     # bias-line filters
     "pr_w": 1, "pr_l": 20,
     "cap_w": 20, "cap_l": 20, "cap_m": 1, "cbcap_m": 2,
@@ -190,9 +194,9 @@ def build():
         c.mos(f"MGTB{j}", "pfet", f"sb{j}", f"tg{g}", "vdd", "vdd", z["ref_w"], z["ref_l"], xp + CX, y,
               "half tail, 4/5 of iota", mult=z["tail_m"])
         c.mos(f"MGDA{j}", "pfet", f"ma{j}", "fm", f"sa{j}", f"sa{j}", z["deg_w"], z["pair_l"], xp + CX // 2, y + 160,
-              "triode at the pair's Vgs: conductance tracks the current")
+              "triode at the pair's Vgs: conductance tracks the current", nf=z["deg_nf"])
         c.mos(f"MGDB{j}", "pfet", f"ma{j}", "fm", f"sb{j}", f"sb{j}", z["deg_w"], z["pair_l"], xp + CX // 2, y + 480,
-              "as MGDA")
+              "as MGDA", nf=z["deg_nf"])
         c.mos(f"MG1{j}", "pfet", f"da{j}", f"fa{j}", f"sa{j}", f"sa{j}", z["pair_w"], z["pair_l"], xp, y + 320,
               "8.7 nA/sq: gm R flat over temperature", nf=z["pair_nf"])
         c.mos(f"MG2{j}", "pfet", f"db{j}", f"fb{j}", f"sb{j}", f"sb{j}", z["pair_w"], z["pair_l"], xp + CX, y + 320,
@@ -261,7 +265,7 @@ def build():
               mult=z["cbcap_m"], note="7.2 pF with 1.9 pF of unit gates: R C^2 near 17 Mohm pF^2")
         # flipped voltage follower
         c.mos(f"M{side}9", "nfet", f"v{k}", "vcm", f"g{k}", "vss", z["lsh_w"], z["lsh_l"], x, 200,
-              "level shift by one NMOS Vgs")
+              "level shift by one NMOS Vgs", nf=z["lsh_nf"])
         c.mos(f"M{side}10", "nfet", f"g{k}", f"cb{k}", "vss", "vss", z["cdio_w"], z["cdio_l"], x, 360,
               "1 uA")
         c.mos(f"M{side}11", "plvt", f"v{k}", f"v{k}", "vdd", "vdd", 1, 20, x, 40,
@@ -271,35 +275,35 @@ def build():
         c.mos(f"M{side}6", "nfet", f"a{k}", f"cb{k}", "vss", "vss", z["cdio_w"], z["cdio_l"], x + CX, 360,
               "3 uA, L 20u: its noise reaches z", mult=z["cd_m"])
         c.mos(f"M{side}2", "pfet", pin, f"a{k}", "vdd", "vdd", z["shunt_w"], z["shunt_l"], x + 2 * CX, 40,
-              "shunt, Vsg near 1.2 V keeps the follower saturated")
+              "shunt, Vsg near 1.2 V keeps the follower saturated", nf=z["shunt_nf"])
         c.mos(f"M{side}3", "pfet", "cn" if side == "N" else "dp", f"a{k}", "vdd", "vdd", z["shunt_w"], z["shunt_l"], x + 3 * CX, 40,
-              "copy of the shunt")
+              "copy of the shunt", nf=z["shunt_nf"])
 
     # n conveyor output: shunt copy into z, fixed sink out of z
     x = 18500
-    c.mos("MN4", "plvt", "z", "vn", "cn", "vdd", 20, 1, x + 3 * CX, 200, "lvt cascode")
-    c.mos("MN8", "nlvt", "z", "vcm", "kn", "vss", 20, 1, x + 3 * CX, 360, "lvt cascode")
+    c.mos("MN4", "plvt", "z", "vn", "cn", "vdd", z["ocas_w"], z["ocas_l"], x + 3 * CX, 200, "lvt cascode", nf=z["ocas_nf"])
+    c.mos("MN8", "nlvt", "z", "vcm", "kn", "vss", z["ocas_w"], z["ocas_l"], x + 3 * CX, 360, "lvt cascode", nf=z["ocas_nf"])
     c.mos("MN7", "nfet", "kn", "cbn", "vss", "vss", z["cdio_w"], z["cdio_l"], x + 3 * CX, 520,
           "fixed sink, matched to MN6", mult=z["cd_m"])
 
     # p conveyor output: shunt copy inverted by a degenerated mirror into z,
     # fixed source into z
     x = 22000
-    c.mos("MP19", "nlvt", "dp", "vcm", "kd", "vss", 20, 1, x + 3 * CX, 200,
-          "low-voltage cascode: diode at the output's Vds")
+    c.mos("MP19", "nlvt", "dp", "vcm", "kd", "vss", z["ocas_w"], z["ocas_l"], x + 3 * CX, 200,
+          "low-voltage cascode: diode at the output's Vds", nf=z["ocas_nf"])
     c.mos("MP12", "nlvt", "kd", "dp", "rp12", "vss", z["inv_w"], z["inv_l"], x + 3 * CX, 360,
-          "short and degenerated: fast inverting mirror")
+          "short and degenerated: fast inverting mirror", nf=z["inv_nf"])
     c.res("RP12", "rp12", "vss", "vss", z["rinv_l"], x + 3 * CX + 20, 520, "Rd, 0.1 V: MP13 stays saturated at ss_cold")
-    c.mos("MP13", "nlvt", "kp", "dp", "rp13", "vss", z["inv_w"], z["inv_l"], x + 4 * CX, 360, "inverted copy")
+    c.mos("MP13", "nlvt", "kp", "dp", "rp13", "vss", z["inv_w"], z["inv_l"], x + 4 * CX, 360, "inverted copy", nf=z["inv_nf"])
     c.res("RP13", "rp13", "vss", "vss", z["rinv_l"], x + 4 * CX + 20, 520, "Rd")
-    c.mos("MP14", "nlvt", "z", "vcm", "kp", "vss", 20, 1, x + 4 * CX, 200, "lvt cascode")
+    c.mos("MP14", "nlvt", "z", "vcm", "kp", "vss", z["ocas_w"], z["ocas_l"], x + 4 * CX, 200, "lvt cascode", nf=z["ocas_nf"])
     c.mos("MP15", "nfet", "pb", "cbp", "vss", "vss", z["cdio_w"], z["cdio_l"], x + 5 * CX, 360,
           "fixed source reference", mult=z["cd_m"])
     c.mos("MP16", "pfet", "pb", "pb", "vdd", "vdd", z["shunt_w"], z["shunt_l"], x + 5 * CX, 40,
-          "copy of the shunt, diode")
+          "copy of the shunt, diode", nf=z["shunt_nf"])
     c.mos("MP17", "pfet", "kq", "pb", "vdd", "vdd", z["shunt_w"], z["shunt_l"], x + 6 * CX, 40,
-          "fixed source into z")
-    c.mos("MP18", "plvt", "z", "vp", "kq", "vdd", 20, 1, x + 6 * CX, 200, "lvt cascode")
+          "fixed source into z", nf=z["shunt_nf"])
+    c.mos("MP18", "plvt", "z", "vp", "kq", "vdd", z["ocas_w"], z["ocas_l"], x + 6 * CX, 200, "lvt cascode", nf=z["ocas_nf"])
     return c
 
 

@@ -6,6 +6,7 @@ i2    0    float2 1m
 .control
 op
 let figure = v(float2)
-print figure
+let charge = v(float)
+print figure charge
 .endc
 .end
