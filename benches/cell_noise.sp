@@ -3,7 +3,7 @@
 * cell_noise.sp : z noise current of one loaded cell, in pA/rtHz
 * =============================================================================
 * The cell is wired as cell 1 of the filter: its n conveyor biased, xb fed
-* back into n, z on 15.7 pF, xa into the biased p input of a second cell. The
+* back into n, z on 16.6 pF, xa into the biased p input of a second cell. The
 * noise voltage at z is divided by the z transimpedance, taken from an AC
 * test current, so the figure is the current entering z from the n conveyor
 * and the xb output.
@@ -14,9 +14,9 @@ vout    out   0    0
 xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
 +       icdn1 icdp2 icdp3 icdp4 ibuf settle bias
 xcell   vdd vss vcm settle iota1 vdd vdd vdd vss icdn1 p_nc xb z xa xb cdta
-xc0     z     vss  sky130_fd_pr__cap_mim_m3_1 W=88.41 L=88.41
+xc0     z     vss  sky130_fd_pr__cap_mim_m3_1 W=91.06 L=91.06
 xnext   vdd vss vcm settle iota2 vdd vdd vdd icdp2 vss xa n2_nc z2 x2a x2b cdta
-xc2     z2    vss  sky130_fd_pr__cap_mim_m3_1 W=125.13 L=125.13
+xc2     z2    vss  sky130_fd_pr__cap_mim_m3_1 W=128.95 L=128.95
 xrz2    z2    vcm  vss sky130_fd_pr__res_high_po W=2 L=200
 vx2a    x2a   vcm  0
 vx2b    x2b   vcm  0

@@ -347,3 +347,67 @@ trim and settle timer in the bias, drawn cdta).
    range then only just spans the process spread (a window of 0.03%). Open:
    the scaling of section 5 of the architecture (every capacitor and gm by
    k, k_max 1.95) would take the noise down by the square root of k.
+
+7.10 Noise by the reference resistor and the capacitors together
+   With the single-finger schematic of 7.11, the reference resistor was cut
+   by a factor e^-rho and every capacitor raised to keep the range centred,
+   so that gm and the capacitors grow together (architecture section 5).
+   signoff sim noise at ff_hot and trim at ss_cold, schematic: rho 0.02 read
+   149.0 uVrms with corners of 99.75 kHz (ff_hot, code 0) and 100.45 kHz
+   (ss_cold, code 15); rho 0.03 read 148.0 uVrms with 99.90 and 100.40 kHz;
+   rho 0.04 read 147.0 uVrms but a lowest corner of 100.09 kHz at ff_hot.
+   gm rises faster with the reference current at ff_hot than at ss_cold, so
+   each 1% of shift costs about 0.2% of the window between the two corners.
+   rho 0.03 with the capacitors 1.5% larger in size read 147.9 uVrms. The
+   finger counts of 7.11 superseded this: the resistor is back at L 670.4 um.
+
+7.11 Finger counts of the drawn cell
+   The filter on the extracted cell read fc 110.3 kHz at tt, code 8, where
+   the schematic read 101.8 kHz, and 111.8 kHz with every extracted
+   capacitor removed, so the cause was in the devices. The schematic had
+   single fingers (nf 1) where the layout draws the MOS degeneration as two
+   fingers of 2.8 um, the pair as four of 7.5 um, the shunts, level shifts
+   and inverting mirrors as two, and the output cascodes as four. The kit's
+   models are binned on the width of one finger: at Vgs -1 V and Vds -0.1 V,
+   tt, a W 5.6 um L 0.5 um pfet conducts 1.81 uA as one finger, 2.35 uA as
+   two (nf 2) and 2.25 uA as two devices of 2.8 um. The schematic now gives
+   each device the finger count that the layout draws (cdta_gen.py), and LVS
+   still matches. gm rose by about 10% at every corner, and the trim steps
+   fell to 3.63 to 3.69% at ff_hot, so the range no longer spanned the
+   process spread: the lowest corner at ff_hot (110.5 kHz) lay above the
+   highest at ss_cold (109.8 kHz). The law (46 + code)/(61 - code) gave
+   steps of 3.70 to 3.75% at ff_hot and corners of 99.84 kHz at ff_hot
+   (code 0) and 100.80 kHz at ss_cold (code 15) on the schematic, but the
+   filter on the extracted cell read 1.4% below the schematic at tt, code 8
+   (100.30 against 101.72 kHz), which that window of 1% cannot hold. The
+   law is now (45 + code)/(60 - code), span 1.778 in current, and every
+   capacitor is 1.040 times the Butterworth value for 16 pF. On the
+   schematic the corners are 99.88 kHz at ff_hot (code 0) and 101.79 kHz at
+   ss_cold (code 15), the steps 3.26 to 3.82%, the trimmed error 4.1% at
+   worst (ss_cold, 0 C) and the noise at ff_hot 142.1 uVrms (signoff sim
+   trim, fc and noise, schematic). gm R at tt spreads 5.3% over 0 to 85 C,
+   against 2.9% before.
+
+7.12 Operating point with the drawn finger counts
+   With the finger counts of 7.11, Newton, gmin and source stepping failed
+   at ff_hot on 14 of the 16 codes of the trim bench, and at code 8, 27 C in
+   the noise bench. The transient operating point after the DC methods
+   (optran 1 1 1 100n 100u 0) takes the state 100 us after the supplies
+   step on, which the start-up rows bound (bias within 20 us, z nodes within
+   20 us of an enable). The trim bench at ff_hot with 14 transient points
+   read steps of 3.63 to 3.69%, as smooth as the DC points, where on the
+   first cut a transient operating point had given steps of 2.4 to 4.2%
+   (5.5). A node with no DC path now gives a figure after 100 us
+   (tests/test_optran.py); op_check.inc still judges each bench's final
+   operating point.
+
+7.13 Extracted netlist read time
+   Magic's netlist of the cell has each unit as its own device (744), and
+   ngspice read a filter deck on it in 70 s against 14 s on the schematic,
+   since every device is an instance of the kit's binned subcircuit.
+   layout/extract.tcl writes the same extraction with parallel units merged
+   (395 devices, the same 11.8 pF of capacitance), which reads like the
+   schematic. An operating point takes 58 s against 30 s on the schematic,
+   37 s with the capacitors under 0.5 fF dropped (97% of the capacitance
+   kept) and 41 s with none, so the 5150 coupling capacitors in the matrix
+   cost the rest; all are kept.

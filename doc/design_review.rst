@@ -205,20 +205,25 @@ otherwise; "not run yet" means what it says.
        and source stepping and always takes the transient operating point.
        On the first bench runs every z node was off by up to 0.4 V.
      - serious
-     - ``optran 1 1 1 0 10u 0`` keeps the three DC methods and deselects
-       the transient fallback (a zero step).
-     - ``tests/test_optran.py`` shows both lines on the same deck.
+     - ``optran 1 1 1 100n 100u 0`` keeps the three DC methods first and
+       takes the state 100 us after power-up only when all three fail
+       (design notes 7.12); 10 us had left the z nodes unsettled, and the
+       start-up rows now bound the state at 100 us.
+     - ``tests/test_optran.py`` runs a node with no DC path under the
+       project's line (DC methods, then 100 V at 100 us), under a zero step
+       (the run stops) and under ngspice's default.
    * - B2
      - Newton, gmin and source stepping fail on the whole filter at some trim
        codes and temperatures, so a bench stops without figures.
      - moderate
      - rshunt of 10 Gohm and pivrel of 1e-2 in [spice] options, one
        operating point per trim code in the fc search (design notes 5.5).
-     - Every bench of the CI run converges at every corner and sample, with
-       itl1 of 400 and the z hold on NMOS only (design notes 7.6). The
-       margin is thin. ``tests/test_op_check.py`` and
-       ``tests/test_trim_search.py`` require a failed operating point to
-       stop the run.
+     - With the finger counts of the drawn cell the DC methods failed at
+       ff_hot on 14 of the 16 trim codes; the transient operating point
+       after them (B1) gave trim steps as smooth as the DC points (3.63 to
+       3.69%). ``tests/test_op_check.py`` and ``tests/test_trim_search.py``
+       run their failed cases with the DC methods alone and require the
+       include to stop the run.
 
 2 Runs outside CI
 =================

@@ -29,19 +29,18 @@ xbuffer vdd vss ibuf z1 out buffer
 * ---------------------------------------------------------------------------
 * Capacitors
 * ---------------------------------------------------------------------------
-* C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 15.69
+* C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 16.64
 * pF, with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13
 * between 100 and 300 kHz, buffer input 0.03, wiring 0.05). All four are
-* 1/1.019 of the Butterworth values for 16 pF. The reference resistor was
-* cut by 3% in step (bias.sch), so gm and every capacitor rose together by
-* about 3% and the noise fell by 2% (design notes 7.10). The
-* capacitor scale centres the trim range between ss_cold (highest code) and
-* ff_hot (lowest code). Top plate first, so the bottom plates are on in and
-* vss and never load z1.
-xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=90.77  L=90.77
-xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=129.33 L=129.33
-xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=142.79 L=142.79
-xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=127.69 L=127.69
+* 1.040 times the Butterworth values for 16 pF, which puts 100 kHz inside
+* the trim range at ss_cold (highest code) and at ff_hot (lowest code) both
+* on the schematic and on the extracted cell, whose corner reads about 1.4%
+* lower (design notes 7.9 and 7.11). Top plate first, so the bottom plates
+* are on in and vss and never load z1.
+xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=90.50  L=90.50
+xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=128.95 L=128.95
+xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=142.37 L=142.37
+xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=127.31 L=127.31
 
 * ---------------------------------------------------------------------------
 * z node hold

@@ -49,7 +49,7 @@ def test_unit_counts():
     for name in names:
         group = re.sub(r"\d+$", "", name)
         counts[group] = counts.get(group, 0) + 1
-    assert counts == {"MUD": 4, "MUI": 46, "MUO": 46, "MG1_": 1, "MG2_": 2, "MG4_": 4, "MG8_": 8, "Mtu": 1}
+    assert counts == {"MUD": 4, "MUI": 45, "MUO": 45, "MG1_": 1, "MG2_": 2, "MG4_": 4, "MG8_": 8, "Mtu": 1}
 
 
 def test_groups_centred():

@@ -24,7 +24,7 @@ ROW       = 80
 
 # Drain nets above the array, nearest first
 DRAIN_NETS = ["tdi", "tdo", "tg8", "tg4", "tg2", "tg1", "cmp"]
-GROUPS = {"MUI": ("tdi", 46), "MUO": ("tdo", 46), "MG1_": ("tg1", 1), "MG2_": ("tg2", 2),
+GROUPS = {"MUI": ("tdi", 45), "MUO": ("tdo", 45), "MG1_": ("tg1", 1), "MG2_": ("tg2", 2),
           "MG4_": ("tg4", 4), "MG8_": ("tg8", 8), "Mtu": ("cmp", 1)}
 
 
