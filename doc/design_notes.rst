@@ -315,10 +315,11 @@ trim and settle timer in the bias, drawn cdta).
    default passed. The THD deck now steps at most 33 ns (100 points a
    period, -50.39 against -50.36 dBc at tt). The extracted cell has each
    unit as its own device (744 against 327) and 4890 capacitors, and a
-   filter deck on it takes about four times as long again. A whole CI run
-   on the schematic took 49 and 54 minutes on 8 cores, against 30, and the
-   start-up, function and thd decks 3.5 to 5.5 minutes each at one corner
-   with eight runs at a time, against 3 (signoff/pending). Open.
+   filter deck on it takes about four times as long again (7.13 merges the
+   parallel units). A whole CI run on the schematic took 49 and 54 minutes
+   on 8 cores, against 30, and the start-up, function and thd decks 3.5 to
+   5.5 minutes each at one corner with eight runs at a time, against 3
+   (signoff/pending). Open.
 
 7.8 Layout wiring on the conveyor inputs
    The first drawn cell put 111 to 121 fF on p and n and up to 320 fF on xa

@@ -2,10 +2,10 @@
 
 Jorpass is a SKY130 hard block for the receive path of a wearable bioimpedance chip: a fourth-order Butterworth high-pass gm-C filter with a 100 kHz corner, which passes the 250 kHz to 1 MHz carriers and strips ECG, motion artefacts and electrode drift. It runs from 1.7 to 1.9 V over 0 to 85 C.
 
-The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance. Each cell's transconductor is made of seven unit slices in groups of 1, 2 and 4 (7, 7, 5 and 1 slices in cells 1 to 4), and every bias line enters a cell through a low-pass filter, bypassed while the bias's settle output is high. The cdta is drawn (`layout/cdta.tcl`, 350 um by 485 um).
+The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance. Each cell's transconductor is made of seven unit slices in groups of 1, 2 and 4 (7, 7, 5 and 1 slices in cells 1 to 4), and every bias line enters a cell through a low-pass filter, bypassed while the bias's settle output is high. The cdta is drawn (`layout/cdta.tcl`, 350 um by 485 um), and its schematic gives each device the finger count that the layout draws.
 
 ```
-            C0 (15.0 pF)
+            C0 (16.4 pF)
    in ──────||──────┬───────────────────────────── buffer ──── out
                     │ z1                              (1 pF, 100 kohm)
                  ┌──┴──┐ n1  <── xb1, xb2, xb3, xa4, xb4
@@ -13,7 +13,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
                  │7 sl.│            │cell2│            │cell3│            │cell4│
                  └─────┘            │7 sl.│            │5 sl.│            │1 sl.│
                                     └──┬──┘            └──┬──┘            └──┬──┘
-                                       z2 ═ 30.4 pF       z3 ═ 37.1 pF       z4 ═ 29.7 pF
+                                       z2 ═ 33.3 pF       z3 ═ 40.6 pF       z4 ═ 32.5 pF
    bias (trim3..trim0, en) ──> iota1..4, conveyor and buffer currents
                           └──> settle ──> every cell (bias-line filter bypass)
    en ──> hold: z1..z4 to vcm while en is low
@@ -66,7 +66,7 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---------|--------------|
 | `make typical` | netlists the cells with xschem and runs the main benches at tt on the schematic, without mismatch samples; it fails at the end if a row is missed |
-| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout=`), and prints `signoff/pending` |
+| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout= -D cdta_extracted=`), and prints `signoff/pending` |
 
 Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`.
 
@@ -76,7 +76,7 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make trim-mismatch` | trim bench on 300 mismatch samples at tt, with the mean plus 3 sigma of the largest step held to 3.95% |
 | `make crossings` | start-up, buffer loop and gm tracking at the crossings of the ranges (`benches/crossings.toml`), and the fc bench over vdd 1.7, 1.8, 1.9 V, 0, 27, 85 C and tt, ss, ff |
 | `make en-toggle` | the restart bench at tt, ss_cold and ff_hot |
-| `make drawn` | `signoff run` on the filter with the extracted cdta in all four positions, which takes about four times as long as on the schematic |
+| `make drawn` | `signoff run` on the filter with the extracted cdta (parallel units merged, `layout/extract.tcl`) in all four positions, which takes about two to three times as long as on the schematic |
 
 `SIM_JOBS` sets the number of simulations at a time (8 by default).
 
@@ -89,7 +89,7 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `xschem/bias.sch`, `cdta.sch`, `buffer.sch` | leaf cells with their symbols |
 | `xschem/cdta_gen.py`, `cdta_draw.py` | write `cdta.sch` from its device table (seven regular slices) and draw it |
 | `xschem/bias_trim_array.py` | writes the trim unit array of `bias.sch` (with tests) |
-| `layout/cdta.tcl` | Magic script that draws the cdta (`make layout`); `layout/cdta_png.py` renders `doc/cdta_layout.png` |
+| `layout/cdta.tcl` | Magic script that draws the cdta (`make layout`); `layout/extract.tcl` writes its extracted netlist with parallel units merged; `layout/cdta_png.py` renders `doc/cdta_layout.png` |
 | `spice/jorpass.spice`, `spice/jorpass_core.spice` | the filter, hand-written |
 | `benches/` | ngspice testbenches, one per row group, and their shared includes |
 | `benches/noise_groups.py` | sums the noise contributions by z node and by device function (with tests) |
