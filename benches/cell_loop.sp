@@ -4,8 +4,8 @@
 * =============================================================================
 * One cdta (xdut, seven slices) has both conveyors biased from the bias cell
 * as in the filter, and its z held at vcm. Each conveyor input carries the
-* load of the filter's n1: five cascoded x outputs (of cells with 7, 7, 5, 1
-* and 1 slices, the first of them the cell's own) and 50 fF of wiring. An AC
+* load of the filter's n1: five cascoded x outputs (of cells with 7, 7, 5, 2
+* and 2 slices, the first of them the cell's own) and 50 fF of wiring. An AC
 * test current i_t enters one input at a time. The z output copies the
 * current of the follower's shunt device, so G = +-i_z/i_t = T/(1 + T) and
 * the loop gain is T = G/(1 - G). For the p conveyor G also holds the pole of
@@ -29,14 +29,14 @@ itest_p 0     p    dc 0 ac 0
 .probe i(xdut,13)
 
 * -----------------------------------------------------------------------------
-* Loads: x outputs of cells with 7, 5 and 1 slices, z held at vcm
+* Loads: x outputs of cells with 7, 5, 2 and 1 slices, z held at vcm
 * -----------------------------------------------------------------------------
 * The 1-slice cell xl4 has no bias output left, so it takes one unit from an
 * ideal sink; it only lends its outputs' capacitance and conductance.
 *       supplies vcm settle iota   s1  s2  s4  icdp icdn p     n     z    xa  xb
 xl1     vdd vss  vcm settle iota2  vdd vdd vdd vss  vss  l1_p  l1_n  vcm  p   n   cdta
 xl2     vdd vss  vcm settle iota3  vdd vss vdd vss  vss  l2_p  l2_n  vcm  p   n   cdta
-xl3     vdd vss  vcm settle iota4  vdd vss vss vss  vss  l3_p  l3_n  vcm  n   n   cdta
+xl3     vdd vss  vcm settle iota4  vss vdd vss vss  vss  l3_p  l3_n  vcm  n   n   cdta
 xl4     vdd vss  vcm settle iota_l vdd vss vss vss  vss  l4_p  l4_n  vcm  p   p   cdta
 iiota_l iota_l 0   0.65u
 vicdp3  icdp3 0    0

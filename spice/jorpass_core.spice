@@ -15,11 +15,14 @@ xbias vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
 * ---------------------------------------------------------------------------
 * CDTA cells
 * ---------------------------------------------------------------------------
+* Cells 1 to 4 run 7, 7, 5 and 2 slices. Cell 4 and C4 are both twice the
+* design's 1 slice, which keeps the response and halves the z4 offset that
+* the DC loop sets across 2 g4 (design notes 7.14).
 *     supplies vcm settle iota   s1  s2  s4  icdp   icdn   p      n      z   xa  xb
 x1    vdd vss  vcm settle iota1  vdd vdd vdd vss    icdn1  p1_nc  n1     z1  p2  n1  cdta
 x2    vdd vss  vcm settle iota2  vdd vdd vdd icdp2  vss    p2     n2_nc  z2  p3  n1  cdta
 x3    vdd vss  vcm settle iota3  vdd vss vdd icdp3  vss    p3     n3_nc  z3  p4  n1  cdta
-x4    vdd vss  vcm settle iota4  vdd vss vss icdp4  vss    p4     n4_nc  z4  n1  n1  cdta
+x4    vdd vss  vcm settle iota4  vss vdd vss icdp4  vss    p4     n4_nc  z4  n1  n1  cdta
 
 * ---------------------------------------------------------------------------
 * Output buffer
@@ -32,15 +35,16 @@ xbuffer vdd vss ibuf z1 out buffer
 * C = 2 fF/um2 (W + 0.15)(L + 0.15) at the nominal corner. C0 + Cp = 16.64
 * pF, with Cp = 0.21 pF the fixed capacitance on z1 (cell 1 z pin 0.13
 * between 100 and 300 kHz, buffer input 0.03, wiring 0.05). All four are
-* 1.040 times the Butterworth values for 16 pF, which puts 100 kHz inside
-* the trim range at ss_cold (highest code) and at ff_hot (lowest code) both
-* on the schematic and on the extracted cell, whose corner reads about 1.4%
-* lower (design notes 7.9 and 7.11). Top plate first, so the bottom plates
-* are on in and vss and never load z1.
+* 1.040 times the Butterworth values for 16 pF (C4 twice that, beside the
+* 2-slice cell 4), which puts 100 kHz inside the trim range at ss_cold
+* (highest code) and at ff_hot (lowest code) both on the schematic and on
+* the extracted cell, whose corner reads about 1.5% lower (design notes 7.9
+* and 7.11). Top plate first, so the bottom plates are on in and vss and
+* never load z1.
 xc0   z1  in   sky130_fd_pr__cap_mim_m3_1 W=90.50  L=90.50
 xc2   z2  vss  sky130_fd_pr__cap_mim_m3_1 W=128.95 L=128.95
 xc3   z3  vss  sky130_fd_pr__cap_mim_m3_1 W=142.37 L=142.37
-xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=127.31 L=127.31
+xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=180.11 L=180.11
 
 * ---------------------------------------------------------------------------
 * z node hold
