@@ -412,3 +412,16 @@ trim and settle timer in the bias, drawn cdta).
    37 s with the capacitors under 0.5 fF dropped (97% of the capacitance
    kept) and 41 s with none, so the 5150 coupling capacitors in the matrix
    cost the rest; all are kept.
+
+7.14 z4 offset refused a mismatch sample
+   After the trim array lost four units (7.11), every mismatch draw after it
+   in the netlist changed, and in the CI run sample 7 put z4 71.8 mV from
+   vcm at tt, so op_check.inc refused it and the fc, trim and thd mismatch
+   rows gave no figure. z4 carries the offset currents at n1 divided by 2
+   g4, and make offsets had already read a sigma of 31.7 mV there (R7).
+   Cell 4 now runs two slices beside a C4 twice as large, which leaves every
+   coefficient of the response as it was and halves the offset: over the 10
+   samples of signoff sim offsets at tt, z4 spreads from -26.9 to 24.4 mV
+   (sigma 18.7 mV), and sample 7 reads -21.0 mV. The extra slice adds its
+   noise at n1: 149.7 uVrms at ff_hot against 142.1 before (signoff sim
+   noise, schematic), so the noise row is met by 0.3 uVrms.

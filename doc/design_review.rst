@@ -99,12 +99,15 @@ otherwise; "not run yet" means what it says.
      - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
      - moderate
      - Unused conveyors unbiased, conveyor mirrors matched to 0.5%.
-     - ``op_check.inc`` prints z1 to z4 minus vcm in every run, and every
-       one of the 30 mismatch samples of the CI run passes it. ``make
-       offsets`` (100 samples at tt, mid-scale code) gives z4 a mean of
+     - ``op_check.inc`` prints z1 to z4 minus vcm in every run. ``make
+       offsets`` (100 samples at tt, mid-scale code) gave z4 a mean of
        -8.2 mV and a sigma of 31.7 mV on the second cut, so the mean size
-       plus 3 sigma is 103 mV against 50 mV (109 mV on the first cut), and
-       the case holds.
+       plus 3 sigma was 103 mV against 50 mV (109 mV on the first cut).
+       Once the draws changed, one of the 10 CI samples read 71.8 mV and
+       was refused. Cell 4 now runs two slices with C4 doubled, which
+       halves the offset (sigma 18.7 mV over 10 samples of signoff sim
+       offsets at tt, design notes 7.14); ``make offsets`` has not been
+       rerun, and the case holds until it is.
    * - R8
      - Cp shifts every coefficient, moving the untrimmed corner by 3.4%.
      - moderate

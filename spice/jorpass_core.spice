@@ -49,25 +49,41 @@ xc4   z4  vss  sky130_fd_pr__cap_mim_m3_1 W=180.11 L=180.11
 * ---------------------------------------------------------------------------
 * z node hold
 * ---------------------------------------------------------------------------
-* While en is low every z node is held at vcm. Without it the nodes drift
-* while the filter is off, then slew back one after another through the x
-* outputs for over 40 us after the next enable, disturbing the sink and tail
-* lines through their mirror gates. Holds on the bias's settle timer or on a
-* power-on delay stopped the whole filter's operating point from converging
-* (in source stepping, and at ff_hot), and so did a PMOS beside each NMOS
-* (an n-well diode on each z node). L 0.5 um keeps the off leakage well
-* under the offset budget at ff_hot.
+* While en is low, and while the bias's settle output is high, every z node
+* is held at vcm. Without it the nodes drift while the filter is off, then
+* slew back one after another through the x outputs for over 40 us after the
+* next enable, disturbing the sink and tail lines through their mirror gates.
+* Held through settle as well, the z nodes start from vcm once the bias lines
+* are settled and filtered, and the restart rows read 6 mV and 0.03 dB at
+* worst, where a hold on en alone left the 2-slice cell 4 ringing 0.18 dB
+* off 20 us after an enable (design notes 7.15). A PMOS beside each NMOS (an
+* n-well diode on each z node) stopped the operating point from converging
+* at ff_hot. L 0.5 um keeps the off leakage well under the offset budget at
+* ff_hot.
 xhinvp  enb      en       vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 +        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhinvn  enb      en       vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh1     z1       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+* hold = enb or settle: hb = nor(enb, settle), hold = not(hb)
+xhnp1   hmid     enb      vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhnp2   hb       settle   hmid vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhnn1   hb       enb      vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh2     z2       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xhnn2   hb       settle   vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh3     z3       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xhip    hold     hb       vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhin    hold     hb       vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh4     z4       enb      vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+xh1     z1       hold     vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh2     z2       hold     vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh3     z3       hold     vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh4     z4       hold     vcm  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 Jorpass is a SKY130 hard block for the receive path of a wearable bioimpedance chip: a fourth-order Butterworth high-pass gm-C filter with a 100 kHz corner, which passes the 250 kHz to 1 MHz carriers and strips ECG, motion artefacts and electrode drift. It runs from 1.7 to 1.9 V over 0 to 85 C.
 
-The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance. Each cell's transconductor is made of seven unit slices in groups of 1, 2 and 4 (7, 7, 5 and 1 slices in cells 1 to 4), and every bias line enters a cell through a low-pass filter, bypassed while the bias's settle output is high. The cdta is drawn (`layout/cdta.tcl`, 350 um by 485 um), and its schematic gives each device the finger count that the layout draws.
+The filter is a frequency-dependent voltage divider built by non-cascade synthesis. A series MIM capacitor C0 feeds the divider node z1, and a synthetic third-order admittance of four CDTA cells and three grounded MIM capacitors shunts it to ground. A unity-gain two-stage buffer senses z1 and drives `out`. A weak-inversion beta-multiplier reference biases every cell through a 4-bit ratio trim, so each gm tracks the inverse of the poly resistance. Each cell's transconductor is made of seven unit slices in groups of 1, 2 and 4 (7, 7, 5 and 2 slices in cells 1 to 4; cell 4 and C4 are twice the 1-slice design, which halves the z4 offset), and every bias line enters a cell through a low-pass filter, bypassed while the bias's settle output is high. The cdta is drawn (`layout/cdta.tcl`, 350 um by 485 um), and its schematic gives each device the finger count that the layout draws.
 
 ```
             C0 (16.4 pF)
@@ -11,9 +11,9 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
                  ┌──┴──┐ n1  <── xb1, xb2, xb3, xa4, xb4
                  │cell1│ xa1 ──> p2 ┌─────┐ xa2 ──> p3 ┌─────┐ xa3 ──> p4 ┌─────┐
                  │7 sl.│            │cell2│            │cell3│            │cell4│
-                 └─────┘            │7 sl.│            │5 sl.│            │1 sl.│
+                 └─────┘            │7 sl.│            │5 sl.│            │2 sl.│
                                     └──┬──┘            └──┬──┘            └──┬──┘
-                                       z2 ═ 33.3 pF       z3 ═ 40.6 pF       z4 ═ 32.5 pF
+                                       z2 ═ 33.3 pF       z3 ═ 40.6 pF       z4 ═ 65.0 pF
    bias (trim3..trim0, en) ──> iota1..4, conveyor and buffer currents
                           └──> settle ──> every cell (bias-line filter bypass)
    en ──> hold: z1..z4 to vcm while en is low
