@@ -425,3 +425,22 @@ trim and settle timer in the bias, drawn cdta).
    (sigma 18.7 mV), and sample 7 reads -21.0 mV. The extra slice adds its
    noise at n1: 149.7 uVrms at ff_hot against 142.1 before (signoff sim
    noise, schematic), so the noise row is met by 0.3 uVrms.
+
+7.15 Restart with the 2-slice cell 4
+   With cell 4 on two slices (7.14) the restart bench at ss_cold read a
+   gain 0.18 dB off 20 us after the first enable (limit 0.1 dB). In 4 us
+   windows, z1 sat 167 mV from vcm 6 us after the enable, while the lines
+   were bypassed, and z4 swung to -130 mV when settle fell 11 us after it;
+   the ringing reached into the 40 to 50 us window. A settle timer of W 20
+   or 15 um (two thirds or half) opened the bypass before the lines had
+   settled: 25.7 and 31.1 us of start-up at ss_cold and restart gains of
+   0.54 and 4.1 dB. The z hold now acts while en is low or settle is high
+   (a NOR of enb and settle, then an inverter, in jorpass_core.spice), so
+   the z nodes start from vcm once the lines are settled and filtered: the
+   restart rows read 3.9, 6.0 and 3.9 mV and 0.038, 0.029 and 0.002 dB at
+   tt, ss_cold and ff_hot, start-up 11.9 us at ss_cold and noise 149.7
+   uVrms at ff_hot (signoff sim, schematic). A hold on settle had stopped
+   the operating point from converging in source stepping (7.6); with the
+   finger counts of 7.11 and the transient operating point of 7.12, the fc,
+   noise, start-up and restart benches converge by the DC methods at every
+   point tried.

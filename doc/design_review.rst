@@ -89,12 +89,17 @@ otherwise; "not run yet" means what it says.
      - serious
      - Operating point check in every filter bench (``op_check.inc``). See
        B1 for the optran line.
-     - ``tests/test_optran.py`` runs a deck with no DC solution under the
-       project's [spice] init and requires an error and no figure.
-       ``tests/test_op_check.py`` requires ``op_check.inc`` to stop the run
-       on a failed op, a missing node or a missing reference device, and
-       ``tests/test_trim_search.py`` requires ``trim_search.inc`` to stop it
-       when its first op fails or node tmon is missing.
+     - The project's init now takes the state 100 us after power-up, only
+       after the DC methods fail (B1, design notes 7.12), and
+       ``op_check.inc`` judges the final operating point of every filter
+       bench. ``tests/test_optran.py`` runs a deck with no DC solution under
+       that line (DC methods first, then the node at 100 us) and under a
+       zero step (an error and no figure). ``tests/test_op_check.py``
+       requires ``op_check.inc`` to stop the run on a failed op (DC methods
+       alone), a node off vcm, a missing node or a missing reference device,
+       and ``tests/test_trim_search.py`` requires ``trim_search.inc`` to stop
+       it when its first op fails or node tmon is missing. The fc searches
+       between those checks are not judged one by one.
    * - R7
      - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
      - moderate
@@ -169,11 +174,13 @@ otherwise; "not run yet" means what it says.
      - serious
      - Bypass switches on settle, a start-up bench loaded by the cells, and
        an en toggle run judged 20 us after each enable.
-     - ``startup`` loads the bias with the whole filter (14.3 us worst).
-       ``en_toggle`` (project rows restart_offset and restart_gain) reads
-       28.8 mV and 0.059 dB worst, at ss_cold, with the z nodes held at vcm
-       while en is low. A supply ramp with en already high is not covered
-       (signoff/pending).
+     - ``startup`` loads the bias with the whole filter (14.3 us worst on
+       the cut before the finger counts). ``en_toggle`` (project rows
+       restart_offset and restart_gain) read 28.8 mV and 0.059 dB worst with
+       the z nodes held at vcm while en was low; with cell 4 on two slices
+       that hold left 0.18 dB, and the hold now also acts while settle is
+       high (design notes 7.15). A supply ramp with en already high is not
+       covered (signoff/pending).
    * - R16
      - One leaf at 7:7:5:1 currents cannot match densities in every cell.
      - serious
@@ -200,9 +207,13 @@ otherwise; "not run yet" means what it says.
        netlist in all four positions of every filter deck.
      - ``layout/cdta.tcl`` and ``signoff/cdta.toml``: DRC clean, LVS match,
        the planted missing body tie caught by LVS, and ``cell_loop`` on the
-       extracted cell (50.2 deg at tt). ``signoff/jorpass.toml`` gives the
-       cdta its layout key, but CI runs the filter with ``-D cdta_layout=``
-       and ``make drawn`` has not been run to the end (signoff/pending).
+       extracted cell. ``signoff/jorpass.toml`` gives the cdta its layout
+       key and its extracted netlist with parallel units merged
+       (``layout/extract.tcl``). The first filter runs on it found the
+       schematic's single fingers 10% off the drawn cell (design notes
+       7.11). CI runs the filter with ``-D cdta_layout= -D
+       cdta_extracted=``, and ``make drawn`` has been run in part (section
+       2, signoff/pending).
    * - B1
      - The planned init line ``optran 0 0 0 100n 10u 0`` skips Newton, gmin
        and source stepping and always takes the transient operating point.
@@ -233,8 +244,10 @@ otherwise; "not run yet" means what it says.
 
 The runs below are make targets, too long for CI, run on a machine shared
 with other simulations. ``make offsets`` and the block part of ``make
-crossings`` were run on both cuts; the fc part of ``make crossings`` and ``make
-trim-mismatch`` on the first cut only.
+crossings`` were run on both cuts, but not since the schematic took the drawn
+finger counts (design notes 7.11) and cell 4 two slices (7.14); the fc part
+of ``make crossings`` and ``make trim-mismatch`` on the first cut only;
+``make drawn`` in part, before cell 4 took two slices.
 Each line names the target that made its figures.
 
 .. list-table::
@@ -251,6 +264,18 @@ Each line names the target that made its figures.
        plus 3 sigma 103 mV against 50 mV, worst sample 92 mV (sample 85).
        Not met. First cut: z4 109 mV (mean -9.4 mV, sigma 33.3 mV), worst
        sample -125 mV.
+   * - ``make drawn``
+     - Not run to the end: a filter deck on the extracted cell, parallel
+       units merged, takes two to three times as long as on the schematic.
+       Run in part on commit 454d179 (finger counts as drawn, trim law
+       45/60, cell 4 on one slice, hold on en alone), by signoff sim on the
+       extracted cell at tt, ss_cold and ff_hot without mismatch samples.
+     - fc: trimmed error 1.36% at tt (0 C), 2.38% at ff_hot (85 C) and 4.02%
+       at ss_cold (85 C), met. trim: highest corner 100.26 kHz at ss_cold,
+       lowest 98.71 kHz at ff_hot, steps 3.22 to 3.78%, met. ac at tt: gain
+       +0.27 dB at 500 kHz, 49.5 dB at 25 kHz, 0.45 dB from Butterworth,
+       met. The corner reads 1.4 to 1.5% below the schematic (tt and
+       ss_cold). The other benches were stopped unfinished.
    * - ``make trim-mismatch``
      - Trim bench on 300 mismatch samples at tt (R4).
      - 276 of 300 samples give a figure. The largest step has a mean of

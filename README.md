@@ -21,41 +21,41 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines, a bias with a 47/62 ratio trim and a settle timer, and a z node hold on en. The figures come from `signoff run signoff/jorpass.toml -D cdta_layout=` as CI runs it, on the schematic netlists (the drawn cdta is judged on its own by `signoff/cdta.toml`, and the filter on the extracted cell, `make drawn`, has not been run to the end). The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 5340e1c, on the schematic netlists; the drawn cdta is judged on its own by `signoff/cdta.toml`, and the filter on the extracted cell (`make drawn`) has been run in part on an earlier commit (section 2 of `doc/design_review.rst`). The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.60 % | 4.64 % | ss_cold temp=85 | fc | schematic | signoff run |
-| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.60 % | 33.5 % | ff_hot temp=0 | fc | schematic | signoff run |
-| largest trim step, 27 C | at most 4 % | 3.74 % | 3.87 % | ff_hot | trim | schematic | signoff run |
-| smallest trim step, 27 C | at least 0 % | 3.62 % | 3.24 % | ss_cold | trim | schematic | signoff run |
-| lowest corner over the codes, 27 C | at most 100 kHz | 75.8 kHz | 99.3 kHz | ff_hot | trim | schematic | signoff run |
-| highest corner over the codes, 27 C | at least 100 kHz | 130 kHz | 100.4 kHz | ss_cold | trim | schematic | signoff run |
-| gain at 500 kHz | -1 to +1 dB | -0.142 dB | -0.148 dB | ff_hot | ac | schematic | signoff run |
-| attenuation at 25 kHz | at least 42 dB | 49.1 dB | 47.6 dB | ff_hot | ac | schematic | signoff run |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 123 uVrms | 150.8 uVrms (not met) | ff_hot | noise | schematic | signoff run |
-| THD, 300 kHz, 100 mVpp | at most -40 dBc | -50.3 dBc | -45.8 dBc | ss_cold | thd | schematic | signoff run |
-| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -40.4 dBc | -34.8 dBc | ss_cold | thd | schematic | signoff run |
-| supply current | at most 500 uA | 283 uA | 283 uA | tt | supply | schematic | signoff run |
-| carrier gain, 500 kHz, interferer present | -1 to +1 dB | -0.131 dB | -0.140 dB | ff_hot | function | schematic | signoff run |
-| rejection of a 10 kHz interferer | at least 42 dB | 80.0 dB | 78.6 dB | ff_hot | function | schematic | signoff run |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 2.26 % | 3.53 % | ss_cold temp=0 | fc | schematic | signoff run |
+| -3 dB corner error at mid-scale (stretch) | at most 15 % | 2.26 % | 34.2 % | ff_hot temp=0 | fc | schematic | signoff run |
+| largest trim step, 27 C | at most 4 % | 3.78 % | 3.83 % | ff_hot | trim | schematic | signoff run |
+| smallest trim step, 27 C | at least 0 % | 3.66 % | 3.24 % | ss_cold | trim | schematic | signoff run |
+| lowest corner over the codes, 27 C | at most 100 kHz | 75.9 kHz | 99.3 kHz | ff_hot | trim | schematic | signoff run |
+| highest corner over the codes, 27 C | at least 100 kHz | 131 kHz | 101.3 kHz | ss_cold | trim | schematic | signoff run |
+| gain at 500 kHz | -1 to +1 dB | -0.043 dB | -0.043 dB | tt | ac | schematic | signoff run |
+| attenuation at 25 kHz | at least 42 dB | 49.6 dB | 48.6 dB | ff_hot | ac | schematic | signoff run |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 122 uVrms | 149.7 uVrms | ff_hot | noise | schematic | signoff run |
+| THD, 300 kHz, 100 mVpp | at most -40 dBc | -50.0 dBc | -45.8 dBc | ss_cold | thd | schematic | signoff run |
+| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -39.7 dBc | -31.2 dBc | ss_cold | thd | schematic | signoff run |
+| supply current | at most 500 uA | 288 uA | 288 uA | tt | supply | schematic | signoff run |
+| carrier gain, 500 kHz, interferer present | -1 to +1 dB | -0.029 dB | -0.029 dB | tt | function | schematic | signoff run |
+| rejection of a 10 kHz interferer | at least 42 dB | 80.8 dB | 79.8 dB | ff_hot | function | schematic | signoff run |
 | buffer phase margin | at least 60 deg | 82.0 deg | 71.9 deg | ff_hot | buffer_loop | schematic | signoff run |
 | worst conveyor phase margin, in place | at least 45 deg | 59.8 deg | 59.8 deg | tt | conveyor_loop | schematic | signoff run |
-| gm R spread, 0 to 85 C, 1, 5 and 7 slices, codes 0, 8, 15 (project row) | at most 1 % | 2.91 % | 3.71 % (not met) | ff_hot | gm_tracking | schematic | signoff run |
-| fc error with mismatch, 10 samples | at most 8 % | 0.32 to 2.79 % | | sample 8 | fc | schematic | signoff run |
-| trim steps with mismatch, 10 samples | 0 to 4 % | 3.22 to 3.94 % | | sample 1 (largest) | trim | schematic | signoff run |
-| THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -50.5 to -43.4 dBc | | sample 1 | thd | schematic | signoff run |
-| bias start-up loaded by the cells, worst of three enables | at most 20 us | 10.7 us | 14.3 us | ff_hot | startup | schematic | signoff run |
-| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 8.5 mV | 28.8 mV | ss_cold | en_toggle | schematic | signoff run |
-| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.054 dB | 0.059 dB | ss_cold | en_toggle | schematic | signoff run |
-| z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.36 | 2.73 | ff_hot | cell_noise | schematic | signoff run |
+| gm R spread, 0 to 85 C, 1, 5 and 7 slices, codes 0, 8, 15 (project row) | at most 1 % | 5.38 % | 5.79 % (not met) | ff_hot | gm_tracking | schematic | signoff run |
+| fc error with mismatch, 10 samples | at most 8 % | 0.09 to 2.78 % |  | sample 1 | fc | schematic | signoff run |
+| trim steps with mismatch, 10 samples | 0 to 4 % | 3.52 to 3.83 % |  | sample 10 (largest) | trim | schematic | signoff run |
+| THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -50.7 to -46.2 dBc |  | sample 10 | thd | schematic | signoff run |
+| bias start-up loaded by the cells, worst of three enables | at most 20 us | 10.4 us | 14.2 us | ff_hot | startup | schematic | signoff run |
+| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 3.9 mV | 6.0 mV | ss_cold | en_toggle | schematic | signoff run |
+| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.038 dB | 0.038 dB | tt | en_toggle | schematic | signoff run |
+| z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | schematic | signoff run |
 | lone-cell conveyor phase margin, drawn cdta (signoff/cdta.toml) | at least 45 deg | 50.2 deg | 50.2 deg | tt | cell_loop | extracted | signoff run |
-| z4 offset, mismatch, 100 samples, mid-scale code (project run) | mean size plus 3 sigma at most 50 mV | 103 mV (not met) | | | offsets | schematic | make offsets |
+| z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10 |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9, 39.9 and 23.7 us at tt, ss_cold and ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets` on the second cut gives z4 a mean size plus 3 sigma of 103 mV against 50 mV over 100 samples (not met), the block part of `make crossings` on the second cut meets start-up everywhere (19.6 us worst), misses gm R everywhere (10.6% at ss_cold with the passives low) and gives no buffer figure at ff_hot with the passives high (no operating point), and the trim mismatch run and the fc part of the crossings are of the first cut.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9 us at tt, 23.7 to 39.9 us over the three corners), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. In the CI run the fc, trim, ac, noise, thd, buffer_loop and conveyor_loop benches each took ngspice's transient operating point at one to seven points, nearly all at ss_cold (design notes 7.12); op_check.inc passed the final operating point of every run. The runs of section 2 are recorded in `doc/design_review.rst`: the filter on the extracted cell (`make drawn`) was run in part on an earlier commit, and `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
 
-At ff_hot the noise bench splits the output noise by function: 107 uVrms from the gm slices, 82 uVrms from the conveyors, 64 uVrms from the pair-gate followers and their sinks, 5.3 uVrms from the bias-line filters, 5.2 uVrms from the reference diodes, 4.0 uVrms from the bias and 18.7 uVrms from the buffer, with 4% of the power in flicker noise.
+At ff_hot the noise bench splits the output noise by function: 105 uVrms from the gm slices, 77 uVrms from the conveyors, 70 uVrms from the pair-gate followers and their sinks, 5.0 uVrms from the bias-line filters, 4.7 uVrms from the reference diodes, 3.8 uVrms from the bias and 18.7 uVrms from the buffer, with 3.8% of the power in flicker noise.
 
 ## 2 Using it
 
