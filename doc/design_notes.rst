@@ -400,7 +400,12 @@ trim and settle timer in the bias, drawn cdta).
    first cut a transient operating point had given steps of 2.4 to 4.2%
    (5.5). A node with no DC path now gives a figure after 100 us
    (tests/test_optran.py); op_check.inc still judges each bench's final
-   operating point.
+   operating point. In the CI run on commit 5340e1c signoff noted the
+   transient operating point at 18 points: 7 in the trim bench, 3 in the
+   conveyor loop bench and one in each of ac, buffer_loop, noise, thd and
+   the two fc runs at ss_cold, and 2 in the conveyor loop bench at ff_hot.
+   Which of those were final operating points was not read; each final one
+   passed op_check.inc. Open: the DC methods alone should converge.
 
 7.13 Extracted netlist read time
    Magic's netlist of the cell has each unit as its own device (744), and
