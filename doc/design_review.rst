@@ -275,7 +275,16 @@ Each line names the target that made its figures.
        lowest 98.71 kHz at ff_hot, steps 3.22 to 3.78%, met. ac at tt: gain
        +0.27 dB at 500 kHz, 49.5 dB at 25 kHz, 0.45 dB from Butterworth,
        met. The corner reads 1.4 to 1.5% below the schematic (tt and
-       ss_cold). The other benches were stopped unfinished.
+       ss_cold). The other benches were stopped unfinished. On commit
+       5340e1c (cell 4 on two slices, hold on en and settle), signoff sim
+       of trim and noise at ss_cold and ff_hot and of ac, fc and en_toggle
+       at tt on the extracted cell: the highest corner at ss_cold is 99.49
+       kHz against at least 100 (not met; 101.31 kHz on the schematic), and
+       the noise at ff_hot 157.9 uVrms against 150 (not met; code 1, where
+       the schematic picks code 0 and reads 149.7), 109.6 uVrms at
+       ss_cold. The lowest corner at ff_hot is 97.77 kHz and the steps 3.22
+       to 3.80%, met. At tt: gain +0.27 dB, 49.7 dB at 25 kHz, trimmed
+       error 1.36%, restart 3.6 mV and 0.090 dB, all met.
    * - ``make trim-mismatch``
      - Trim bench on 300 mismatch samples at tt (R4).
      - 276 of 300 samples give a figure. The largest step has a mean of

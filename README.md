@@ -21,7 +21,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 5340e1c, on the schematic netlists; the drawn cdta is judged on its own by `signoff/cdta.toml`, and the filter on the extracted cell (`make drawn`) has been run in part on an earlier commit (section 2 of `doc/design_review.rst`). The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 5340e1c, on the schematic netlists; the drawn cdta is judged on its own by `signoff/cdta.toml`, and the filter on the extracted cell (`make drawn`) has been run in part (section 2 of `doc/design_review.rst`), where it misses two rows that the schematic meets. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The table below gives the second cut on transistors, which is the design in the 
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10 |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9 us at tt, 23.7 to 39.9 us over the three corners), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. In the CI run the fc, trim, ac, noise, thd, buffer_loop and conveyor_loop benches each took ngspice's transient operating point at one to seven points, nearly all at ss_cold (design notes 7.12); op_check.inc passed the final operating point of every run. The runs of section 2 are recorded in `doc/design_review.rst`: the filter on the extracted cell (`make drawn`) was run in part on an earlier commit, and `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9 us at tt, 23.7 to 39.9 us over the three corners), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. In the CI run the fc, trim, ac, noise, thd, buffer_loop and conveyor_loop benches each took ngspice's transient operating point at one to seven points, nearly all at ss_cold (design notes 7.12); op_check.inc passed the final operating point of every run. The runs of section 2 are recorded in `doc/design_review.rst`: the filter on the extracted cell (`make drawn`) was run in part, and on commit 5340e1c it misses the highest trim corner at ss_cold (99.49 kHz against at least 100) and the noise at ff_hot (157.9 uVrms against 150), while trim at ff_hot, noise at ss_cold and ac, fc and restart at tt are met (`signoff/pending`); and `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
 
 At ff_hot the noise bench splits the output noise by function: 105 uVrms from the gm slices, 77 uVrms from the conveyors, 70 uVrms from the pair-gate followers and their sinks, 5.0 uVrms from the bias-line filters, 4.7 uVrms from the reference diodes, 3.8 uVrms from the bias and 18.7 uVrms from the buffer, with 3.8% of the power in flicker noise.
 
