@@ -449,3 +449,17 @@ trim and settle timer in the bias, drawn cdta).
    finger counts of 7.11 and the transient operating point of 7.12, the fc,
    noise, start-up and restart benches converge by the DC methods at every
    point tried.
+
+7.16 The extracted filter misses two rows
+   On commit 5340e1c the filter on the extracted cell (signoff sim trim and
+   noise at ss_cold and ff_hot) reads a highest corner of 99.49 kHz at
+   ss_cold and 157.9 uVrms of noise at ff_hot, where the schematic reads
+   101.31 kHz and 149.7 uVrms. The extracted corner sits 1.5% below the
+   schematic, and the 2-slice cell 4 of 7.14 moved the schematic's range
+   down by 0.5%, so the window of 7.11 no longer holds both netlists. At
+   ff_hot the extracted filter picks code 1 (101.5 kHz at 27 C) where the
+   schematic picks code 0, and its response lies 0.45 dB from Butterworth
+   against 0.21 dB on the schematic (ac at tt), so more of the cells' noise
+   is peaked near the corner. Open: the capacitors want about 0.5% less
+   for the range, and the noise wants the conveyor input loads of the
+   drawn cell (7.8) cut or every capacitor and gm scaled up.
