@@ -174,8 +174,8 @@ otherwise; "not run yet" means what it says.
      - serious
      - Bypass switches on settle, a start-up bench loaded by the cells, and
        an en toggle run judged 20 us after each enable.
-     - ``startup`` loads the bias with the whole filter (14.3 us worst on
-       the cut before the finger counts). ``en_toggle`` (project rows
+     - ``startup`` loads the bias with the whole filter (14.2 us worst in
+       the CI run on 5340e1c). ``en_toggle`` (project rows
        restart_offset and restart_gain) read 28.8 mV and 0.059 dB worst with
        the z nodes held at vcm while en was low; with cell 4 on two slices
        that hold left 0.18 dB, and the hold now also acts while settle is
@@ -186,7 +186,10 @@ otherwise; "not run yet" means what it says.
      - serious
      - Seven unit slices in groups of 1, 2 and 4 selected by s1, s2, s4.
      - ``gm_tracking`` at every corner over 1, 5 and 7 slices and codes 0,
-       8 and 15 (R3): 2.09% to 3.71%, the row pending.
+       8 and 15 (R3): 4.82% to 5.79% in the CI run on 5340e1c (2.09% to
+       3.71% before the finger counts of design notes 7.11), the row
+       pending. Cell 4 now runs two slices (design notes 7.14), a count the
+       bench does not cover.
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at

@@ -15,9 +15,9 @@ xbias vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
 * ---------------------------------------------------------------------------
 * CDTA cells
 * ---------------------------------------------------------------------------
-* Cells 1 to 4 run 7, 7, 5 and 2 slices. Cell 4 and C4 are both twice the
-* design's 1 slice, which keeps the response and halves the z4 offset that
-* the DC loop sets across 2 g4 (design notes 7.14).
+* Cells 1 to 4 run 7, 7, 5 and 2 slices. Cell 4 has twice the g4 of one
+* slice beside twice the C4, which keeps the response and halves the z4
+* offset that the DC loop sets across 2 g4 (design notes 7.14).
 *     supplies vcm settle iota   s1  s2  s4  icdp   icdn   p      n      z   xa  xb
 x1    vdd vss  vcm settle iota1  vdd vdd vdd vss    icdn1  p1_nc  n1     z1  p2  n1  cdta
 x2    vdd vss  vcm settle iota2  vdd vdd vdd icdp2  vss    p2     n2_nc  z2  p3  n1  cdta

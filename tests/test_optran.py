@@ -10,9 +10,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 
 import pytest
+
+from deck import DC_ONLY, project_init
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 DECK = os.path.join(ROOT, "tests", "cases", "optran_no_dc_path.sp")
@@ -24,11 +25,6 @@ def run(folder, init_lines):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=60, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     return done.returncode, done.stdout + done.stderr
-
-
-def project_init():
-    with open(os.path.join(ROOT, "signoff", "jorpass.toml"), "rb") as file:
-        return tomllib.load(file)["spice"]["init"]
 
 
 @pytest.fixture(autouse=True)
@@ -53,7 +49,7 @@ def test_project_init_falls_back_after_the_dc_methods(tmp_path):
 
 
 def test_zero_step_stops_the_run(tmp_path):
-    code, text = run(tmp_path, ["optran 1 1 1 0 100u 0"])
+    code, text = run(tmp_path, DC_ONLY)
     assert "figure =" not in text
     assert code != 0
     assert "operating point could not be simulated" in text

@@ -50,7 +50,13 @@ The table below gives the second cut on transistors, which is the design in the 
 | 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.038 dB | 0.038 dB | tt | en_toggle | schematic | signoff run |
 | z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | schematic | signoff run |
 | lone-cell conveyor phase margin, drawn cdta (signoff/cdta.toml) | at least 45 deg | 50.2 deg | 50.2 deg | tt | cell_loop | extracted | signoff run |
-| z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10 |
+| z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
+| highest corner over the codes, 27 C | at least 100 kHz | | 99.49 kHz (not met) | ss_cold | trim | extracted | signoff sim trim on 5340e1c |
+| lowest corner over the codes, 27 C | at most 100 kHz | | 97.77 kHz | ff_hot | trim | extracted | signoff sim trim on 5340e1c |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | | 157.9 uVrms (not met) | ff_hot | noise | extracted | signoff sim noise on 5340e1c |
+| gain at 500 kHz, attenuation at 25 kHz | -1 to +1 dB, at least 42 dB | +0.27 dB, 49.7 dB | | | ac | extracted | signoff sim ac on 5340e1c |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.36 % | | | fc | extracted | signoff sim fc on 5340e1c |
+| restart offset and gain, 20 us after each enable (project rows) | 60 mV, 0.1 dB | 3.6 mV, 0.090 dB | | | en_toggle | extracted | signoff sim en_toggle on 5340e1c |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
 The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9 us at tt, 23.7 to 39.9 us over the three corners), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. In the CI run the fc, trim, ac, noise, thd, buffer_loop and conveyor_loop benches each took ngspice's transient operating point at one to seven points, nearly all at ss_cold (design notes 7.12); op_check.inc passed the final operating point of every run. The runs of section 2 are recorded in `doc/design_review.rst`: the filter on the extracted cell (`make drawn`) was run in part, and on commit 5340e1c it misses the highest trim corner at ss_cold (99.49 kHz against at least 100) and the noise at ff_hot (157.9 uVrms against 150), while trim at ff_hot, noise at ss_cold and ac, fc and restart at tt are met (`signoff/pending`); and `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
