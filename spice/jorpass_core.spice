@@ -64,7 +64,8 @@ xhinvp  enb      en       vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 +        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhinvn  enb      en       vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* hold = enb or settle: hb = nor(enb, settle), hold = not(hb)
+* hold = enb or settle: hb = nor(enb, settle), hold = not(hb); minimum-size
+* logic, as it only drives the four hold gates
 xhnp1   hmid     enb      vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 +        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhnp2   hb       settle   hmid vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
