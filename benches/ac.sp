@@ -11,14 +11,12 @@
 vsource src 0 dc {vdd/2} ac 1
 
 .include trim_search.inc
-.include op_check.inc
 
 * ---------------------------------------------------------------------------
 * fc at the run temperature
 * ---------------------------------------------------------------------------
 .control
 setplot const
-let fc_mode     = 0
 let trial_count = 1
 let fc_code     = vector(16) * 0 - 1
 let job_codes   = vector(2) * 0 + pick
@@ -33,6 +31,7 @@ let fc_run = fc_code[pick]
 * Shape against Butterworth
 * ---------------------------------------------------------------------------
 ac dec 50 100k 1meg
+.include point_check.inc
 let gain     = db(v(out)/v(in))
 let points   = length(gain)
 let ratio    = real(frequency) / const.fc_run
@@ -47,8 +46,10 @@ destroy all
 * Single points
 * ---------------------------------------------------------------------------
 ac lin 1 500k 500k
+.include point_check.inc
 let gain_500k = db(v(out)/v(in))
 ac lin 1 25k 25k
+.include point_check.inc
 let gain_25k  = db(v(out)/v(in))
 setplot const
 let gain_500k_db = ac1.gain_500k

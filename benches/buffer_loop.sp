@@ -10,10 +10,10 @@
 vsource src 0 dc {vdd/2} ac 1
 
 .include trim_search.inc
-.include op_check.inc
 
 .control
 ac dec 50 100k 1g
+.include point_check.inc
 let closed = v(out) / v(xdut.z1)
 let loop   = closed / (1 - closed)
 let mag    = abs(loop)

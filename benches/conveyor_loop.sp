@@ -27,7 +27,6 @@ itest_p4  0    p4   dc 0 ac 0
 set dut = ""
 .endc
 .include trim_search.inc
-.include op_check.inc
 
 .control
 let cell = 1
@@ -50,6 +49,7 @@ while cell lt 5
     alter @itest_p4[acmag] = 1
   end
   ac dec 50 1meg 1g
+.include point_check.inc
 
   * n conveyor of cell 1 inverts, the p conveyors of cells 2 to 4 do not
   if const.cell = 1

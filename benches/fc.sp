@@ -7,14 +7,12 @@
 vsource src 0 dc {vdd/2} ac 1
 
 .include trim_search.inc
-.include op_check.inc
 
 * ---------------------------------------------------------------------------
 * Picked code and mid-scale code at the run temperature
 * ---------------------------------------------------------------------------
 .control
 setplot const
-let fc_mode     = 0
 let trial_count = 2
 let fc_code     = vector(16) * 0 - 1
 let job_codes   = vector(2)

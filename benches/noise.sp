@@ -9,10 +9,10 @@
 vsource src 0 dc {vdd/2} ac 1
 
 .include trim_search.inc
-.include op_check.inc
 
 .control
 noise v(out) vsource dec 50 100k 1meg 1000
+.include point_check.inc
 setplot noise2
 let out_uvrms = 1e6 * onoise_total
 print out_uvrms

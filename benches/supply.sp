@@ -18,10 +18,10 @@ rsource src  in   1k
 set dut = ""
 .endc
 .include trim_search.inc
-.include op_check.inc
 
 .control
 tran 50n 20u 0 50n
+.include point_check.inc
 meas tran idd_avg    avg i(vdd)          from=10u to=20u
 meas tran bias_avg   avg i(xbias:vdd)    from=10u to=20u
 meas tran cell1_avg  avg i(x1:vdd)       from=10u to=20u

@@ -13,11 +13,11 @@
 vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0 300k)
 
 .include trim_search.inc
-.include op_check.inc
 
 .control
 set fourgridsize = 1000
 ac lin 1 300k 300k
+.include point_check.inc
 let gain_300k = abs(v(out)/v(src))
 setplot const
 let gain_300k = ac1.gain_300k

@@ -9,7 +9,6 @@ vsource src 0 dc {vdd/2} ac 1
 .control
 set dut = "xdut."
 .endc
-.include op_check.inc
 
 * ---------------------------------------------------------------------------
 * All codes at 27 C
@@ -17,11 +16,7 @@ set dut = "xdut."
 .control
 setplot const
 let meas_temp   = 27
-let fc_mode     = 0
 let trial_count = 16
-let target      = 101e3
-let pick        = 0
-let bit_size    = vector(4)
 let fc_code     = vector(16) * 0 - 1
 let job_codes   = vector(16)
 .endc

@@ -26,6 +26,9 @@ def run(case, tmp_path, replace=(), init=False):
     lines in a .spiceinit, as signoff does, or the lines given."""
     deck = (ROOT / "tests" / "cases" / case).read_text()
     deck = deck.replace("../../benches/", str(ROOT / "benches") + "/")
+    deck = re.sub(r"^\.include \.\./\.\./tests/cases/(\S+)$",
+                  lambda line: (ROOT / "tests" / "cases" / line.group(1)).read_text(), deck,
+                  flags=re.MULTILINE)
     for old, new in replace:
         assert old in deck
         deck = deck.replace(old, new)
