@@ -12,6 +12,10 @@ vsource src 0 dc {vdd/2} ac 1
 
 .control
 noise v(out) vsource dec 50 100k 1meg 1000
+
+* The check's own vectors go into the spectrum plot, so that noise2 holds
+* only the noise sources that are written out below.
+setplot noise1
 .include point_check.inc
 setplot noise2
 let out_uvrms = 1e6 * onoise_total

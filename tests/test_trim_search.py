@@ -55,7 +55,9 @@ def test_table_pick_at_run_temperature(tmp_path):
     assert found["pick"] == 8
     assert found["fc_pick_27"] == pytest.approx(100.567e3, rel=1e-3)
     assert found["run_temp"] == pytest.approx(85, abs=1e-6)
-    assert analyses == 2
+    assert found["code_left"] == pytest.approx(8, abs=1e-6)
+    assert found["temp_left"] == pytest.approx(85, abs=1e-6)
+    assert analyses == 3
 
 
 # corner = scale (law(code)/law(8))^power: on the law, and steeper or flatter
@@ -73,7 +75,9 @@ def test_pick_off_the_law(tmp_path, scale, power, pick, analyses):
     assert status == 0
     assert found["pick"] == pick
     assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-3)
-    assert counted == analyses
+    assert found["code_left"] == pytest.approx(pick, abs=1e-6)
+    assert found["temp_left"] == pytest.approx(85, abs=1e-6)
+    assert counted == analyses + 1
 
 
 # the aim just above code 0 and just below code 15
@@ -90,7 +94,8 @@ def test_pick_at_the_ends(tmp_path, code, fc_at_code, pick):
     assert status == 0
     assert found["pick"] == pick
     assert found["fc_pick_27"] == pytest.approx(fc_at_code, rel=1e-3)
-    assert counted == 3
+    assert found["code_left"] == pytest.approx(pick, abs=1e-6)
+    assert counted == 3 + 1
 
 
 @pytest.mark.parametrize("corners, message", [

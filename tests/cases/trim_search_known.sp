@@ -65,7 +65,13 @@ bleak  leak   0   i = temper < 100 ? v(leak) * 1e-5 : 0
 set dut = ""
 .endc
 .include ../../benches/trim_search.inc
+
+* Code and temperature left by the search
 .control
-print run_temp
+op
+setplot const
+let code_left = op1.v(code)
+let temp_left = @rcode[temp]
+print run_temp code_left temp_left
 .endc
 .end
