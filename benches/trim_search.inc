@@ -53,9 +53,12 @@ end
 * Codes measured toward the aim until two neighbours bracket it
 * ---------------------------------------------------------------------------
 * low is the highest code at or below the aim, whose neighbour above lies
-* above it.
-let low = -1
-while low lt 0
+* above it; -1 where code 0 lies above the aim and 15 where code 15 lies at
+* or below it, so the search takes the end code, as a successive
+* approximation would.
+let low     = -2
+let settled = 0
+while settled = 0
   if fc_code[code_try] lt 0
     if step_count ge step_limit
       echo "trim search failed: the aim is not bracketed after $&step_count codes"
@@ -66,23 +69,27 @@ while low lt 0
 
   if fc_code[code_try] le target
     if code_try ge 15
-      echo "trim search failed: the aim lies above the highest code"
-      quit 1
-    end
-    if fc_code[code_try + 1] gt target
-      let low = code_try
+      let low = 15
+      let settled = 1
     else
-      let code_try = code_try + 1
+      if fc_code[code_try + 1] gt target
+        let low = code_try
+        let settled = 1
+      else
+        let code_try = code_try + 1
+      end
     end
   else
     if code_try le 0
-      echo "trim search failed: the aim lies below the lowest code"
-      quit 1
-    end
-    if fc_code[code_try - 1] ge 0 and fc_code[code_try - 1] le target
-      let low = code_try - 1
+      let low = -1
+      let settled = 1
     else
-      let code_try = code_try - 1
+      if fc_code[code_try - 1] ge 0 and fc_code[code_try - 1] le target
+        let low = code_try - 1
+        let settled = 1
+      else
+        let code_try = code_try - 1
+      end
     end
   end
 end
@@ -90,9 +97,18 @@ end
 * ---------------------------------------------------------------------------
 * Nearer of the two in log frequency
 * ---------------------------------------------------------------------------
-let pick = low
-if abs(ln(fc_code[low + 1] / target)) lt abs(ln(fc_code[low] / target))
-  let pick = low + 1
+if low lt 0
+  let pick = 0
+  echo "trim search: code 0 lies above the aim"
+else
+  let pick = low
+  if low ge 15
+    echo "trim search: code 15 lies at or below the aim"
+  else
+    if abs(ln(fc_code[low + 1] / target)) lt abs(ln(fc_code[low] / target))
+      let pick = low + 1
+    end
+  end
 end
 let fc_pick_27  = fc_code[pick]
 let meas_temp   = run_temp

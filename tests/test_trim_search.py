@@ -98,15 +98,28 @@ def test_pick_at_the_ends(tmp_path, code, fc_at_code, pick):
     assert counted == 3 + 1
 
 
-@pytest.mark.parametrize("corners, message", [
-    ([103.5e3 / law(0) * law(code) for code in range(16)], "the aim lies below the lowest code"),
-    ([100.0e3 / law(15) * law(code) for code in range(16)], "the aim lies above the highest code"),
-    ([96.0e3 * (1 + 0.004 * (code - 8)) for code in range(16)], "the aim is not bracketed after 5 codes"),
-], ids=["aim_below", "aim_above", "count_out"])
-def test_aim_out_of_reach_stops(tmp_path, corners, message):
+# the aim beyond either end of the range: the end code, as the successive
+# approximation takes it
+@pytest.mark.parametrize("corners, pick, message", [
+    ([103.5e3 / law(0) * law(code) for code in range(16)], 0, "code 0 lies above the aim"),
+    ([100.0e3 / law(15) * law(code) for code in range(16)], 15, "code 15 lies at or below the aim"),
+], ids=["aim_below", "aim_above"])
+def test_aim_beyond_the_range_takes_the_end_code(tmp_path, corners, pick, message):
+    fc = [measured(corner) for corner in corners]
+    assert approximation(fc) == pick
+    status, found, output, _ = run_case(tmp_path, corner_lines(corners))
+    assert status == 0
+    assert message in output
+    assert found["pick"] == pick
+    assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-3)
+    assert found["code_left"] == pytest.approx(pick, abs=1e-6)
+
+
+def test_count_out_stops(tmp_path):
+    corners = [96.0e3 * (1 + 0.004 * (code - 8)) for code in range(16)]
     status, found, output, _ = run_case(tmp_path, corner_lines(corners))
     assert status != 0
-    assert message in output
+    assert "the aim is not bracketed after 5 codes" in output
     assert "pick" not in found
 
 
