@@ -4,12 +4,15 @@
 * =============================================================================
 * One cdta (xdut, seven slices) has both conveyors biased from the bias cell
 * as in the filter, and its z held at vcm. Each conveyor input carries the
-* load of the filter's n1: five cascoded x outputs (of cells with 7, 7, 5, 2
-* and 2 slices, the first of them the cell's own) and 50 fF of wiring. An AC
-* test current i_t enters one input at a time. The z output copies the
-* current of the follower's shunt device, so G = +-i_z/i_t = T/(1 + T) and
-* the loop gain is T = G/(1 - G). For the p conveyor G also holds the pole of
-* the inverting mirror, which makes the figure pessimistic there.
+* load of the filter's n1: five cascoded x outputs and 50 fF of wiring. The
+* first output is the cell's own (xb on n, as cell 1 has it in the filter,
+* and xa on p), then those of cells with 7, 5, 2 and 2 slices on n and with
+* 7, 5, 1 and 1 slices on p. Its z held at vcm, the cell's own outputs load
+* the inputs and carry no signal. An AC test current i_t enters one input at
+* a time. The z output copies the current of the follower's shunt device, so
+* G = +-i_z/i_t = T/(1 + T) and the loop gain is T = G/(1 - G). For the p
+* conveyor G also holds the pole of the inverting mirror, which makes the
+* figure pessimistic there.
 
 .include supplies.inc
 vvss    vss   0    0
@@ -20,7 +23,7 @@ xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
 * -----------------------------------------------------------------------------
 * Cell under test
 * -----------------------------------------------------------------------------
-xdut    vdd vss vcm settle iota1 vdd vdd vdd icdp2 icdn1 p n z xa xb cdta
+xdut    vdd vss vcm settle iota1 vdd vdd vdd icdp2 icdn1 p n z p  n  cdta
 vz      z     vcm  0
 cw_n    n     vss  50f
 cw_p    p     vss  50f
