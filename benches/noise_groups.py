@@ -19,9 +19,11 @@ z node lines where they were.
 On the extracted cell the devices are Magic's X0, X1 and so on. Each is
 matched to the schematic device that it stands for by its model, its length
 and its nets, so that both splits read the schematic's names. The extraction
-keeps the schematic's labelled nets, and its other nets are found from the
-devices already matched, as LVS does. The extraction's dummies (every pin on
-one net) stand for no device and must make no noise.
+keeps the schematic's labelled nets, and its other nets are told apart by the
+devices around them, as LVS does. The extraction's dummies (every pin on one
+net) stand for no device and must make no noise. A device that matches no
+schematic device or alike devices of several groups, a schematic device left
+without one, and a group that gets no noise in a cell fail the run.
 """
 
 import math
