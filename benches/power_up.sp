@@ -120,9 +120,11 @@ save @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
 + vsink1#branch vsink2#branch vsink3#branch vsink4#branch
 + vconv1#branch vconv2#branch vconv3#branch vconv4#branch
 + z1 z2 z3 z4 out vcm settle vdd
-* A 50 ns step limit keeps the run within 3 minutes at ff_hot; against 20 ns
-* it moved no probe's time by more than 0.06 us there.
-tran 10n 50u 0 50n uic
+* A 30 ns step limit keeps the run within 3 minutes at ff_hot on the
+* schematic. The sink lines of the extracted cell creep into their band, so
+* their times still move with the step limit (8.8, 9.4 and 10.1 us at tt for
+* 20, 30 and 50 ns), while the figure there (z4) held at 9.8 us.
+tran 10n 50u 0 30n uic
 
 * -----------------------------------------------------------------------------
 * Design values
