@@ -8,11 +8,13 @@
 * line, the sink line and the active conveyor's bias line (all behind the
 * bias-line filters) must come within 5% of their values at the end of the
 * first enable and stay there. The figure is the longest time from an en
-* edge over all of them. The tail and sink lines are read at MR4 and MCS,
-* whose drains sit on the cascode replica diodes: a slice tail or follower
-* sink would also read the z nodes, whose recovery the restart rows judge. A
-* supply ramp with en already high is not an en edge, and the z hold does not
-* act there (signoff/pending).
+* edge over all of them. The lines are read through the top-level replicas
+* of line_replicas.inc (MR4 and MCS for the tail and sink lines, whose
+* drains sit on the cascode replica diodes: a slice tail or follower sink
+* would also read the z nodes, whose recovery the restart rows judge). A
+* supply ramp with en already high is the power_up bench. The step limit is
+* 100 ns, as nothing in the deck is periodic: at tt on the schematic it
+* reads 10.40 us against 10.36 us with 20 ns, in a third of the time.
 
 .param ramp = 10u
 .param edge = 100n
@@ -43,19 +45,20 @@ vbase  in     0   pwl(0 0 {ramp} {vdd/2})
 cload  out    0   1p
 rload  out    0   100k
 
+.include line_replicas.inc
+
 .control
 set probes = ( @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
-+ @m.x1.xmr4.msky130_fd_pr__pfet_01v8[id] @m.x2.xmr4.msky130_fd_pr__pfet_01v8[id]
-+ @m.x3.xmr4.msky130_fd_pr__pfet_01v8[id] @m.x4.xmr4.msky130_fd_pr__pfet_01v8[id]
-+ @m.x1.xmcs.msky130_fd_pr__nfet_01v8[id] @m.x2.xmcs.msky130_fd_pr__nfet_01v8[id]
-+ @m.x3.xmcs.msky130_fd_pr__nfet_01v8[id] @m.x4.xmcs.msky130_fd_pr__nfet_01v8[id]
-+ @m.x1.xmn6.msky130_fd_pr__nfet_01v8[id] @m.x2.xmp6.msky130_fd_pr__nfet_01v8[id]
-+ @m.x3.xmp6.msky130_fd_pr__nfet_01v8[id] @m.x4.xmp6.msky130_fd_pr__nfet_01v8[id] )
++ i(vtail1) i(vtail2) i(vtail3) i(vtail4) i(vsink1) i(vsink2) i(vsink3) i(vsink4)
++ i(vconv1) i(vconv2) i(vconv3) i(vconv4) )
 .endc
 
 .control
-save $probes
-tran 10n 220u 0 20n uic
+save @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
++ vtail1#branch vtail2#branch vtail3#branch vtail4#branch
++ vsink1#branch vsink2#branch vsink3#branch vsink4#branch
++ vconv1#branch vconv2#branch vconv3#branch vconv4#branch
+tran 10n 220u 0 100n uic
 
 * -----------------------------------------------------------------------------
 * Settling of each probe in each enable
