@@ -7,7 +7,9 @@
 * resistor (res_high_po, W 2 um, L 670.4 um) read with 1.03 uA, the current
 * it carries in the bias. gm R must not move with temperature, since the trim
 * is set once at 27 C. The spread is taken at every slice count and trim code
-* and the worst is printed.
+* and the worst is printed. One AC analysis gives both: the kit's resistor
+* has no voltage coefficient, so its AC drive reads the same R as its DC
+* voltage, and an op of its own would double the operating points.
 
 .include supplies.inc
 vvss    vss   0    0
@@ -37,7 +39,7 @@ vx4a    x4a   vcm  0
 vx4b    x4b   vcm  0
 
 xrcopy  rtop  0    vss sky130_fd_pr__res_high_po W=2 L=670.4
-iread   0     rtop 1.03u
+iread   0     rtop dc 1.03u ac 1
 
 .control
 * Slice pins as vdd multiples, for 7, 5 and 1 slices, and the trim codes
@@ -87,14 +89,13 @@ while slice lt 3
     while step lt 3
       let t_now = temps[step]
       option temp=$&t_now
-      op
-      let r_now = v(rtop) / 1.03e-6
       ac lin 1 1k 1k
       let gm_now = abs(i(vxa))
+      let r_now  = real(v(rtop))
       setplot const
       let entry = 3 * case + step
       let gm_values[entry] = ac1.gm_now
-      let r_values[entry]  = op1.r_now
+      let r_values[entry]  = ac1.r_now
       if step = 1
         let gm_nom[case] = ac1.gm_now / count[slice]
       end

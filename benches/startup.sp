@@ -12,9 +12,9 @@
 * of line_replicas.inc (MR4 and MCS for the tail and sink lines, whose
 * drains sit on the cascode replica diodes: a slice tail or follower sink
 * would also read the z nodes, whose recovery the restart rows judge). A
-* supply ramp with en already high is the power_up bench. The step limit is
-* 100 ns, as nothing in the deck is periodic: at tt on the schematic it
-* reads 10.40 us against 10.36 us with 20 ns, in a third of the time.
+* supply ramp with en already high is the power_up bench. The step limit
+* stays at 20 ns: the extracted cell's sink lines creep into their band, and
+* at tt they read 13.6, 14.8 and 18.7 us with limits of 20, 50 and 100 ns.
 
 .param ramp = 10u
 .param edge = 100n
@@ -58,7 +58,7 @@ save @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
 + vtail1#branch vtail2#branch vtail3#branch vtail4#branch
 + vsink1#branch vsink2#branch vsink3#branch vsink4#branch
 + vconv1#branch vconv2#branch vconv3#branch vconv4#branch
-tran 10n 220u 0 100n uic
+tran 10n 220u 0 20n uic
 
 * -----------------------------------------------------------------------------
 * Settling of each probe in each enable

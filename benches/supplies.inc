@@ -28,8 +28,3 @@ vtrim3 trim3  0   {bit3*vdd}
 * ---------------------------------------------------------------------------
 cload   out  0    1p
 rload   out  0    100k
-
-* Temperature monitor: the run's temperature as a voltage, read before the
-* trim search moves the analysis temperature to 27 C
-btemp   tmon 0    v = temper
-rtemp   tmon 0    1meg
