@@ -463,3 +463,56 @@ trim and settle timer in the bias, drawn cdta).
    is peaked near the corner. Open: the capacitors want about 0.5% less
    for the range, and the noise wants the conveyor input loads of the
    drawn cell (7.8) cut or every capacitor and gm scaled up.
+
+7.17 Newton fails on the whole filter
+   On the extracted cell and on the schematic, at tt, ss_cold and ff_hot
+   (offsets bench, code 8), Newton fails after its 400 iterations, dynamic
+   gmin stepping fails and true gmin stepping converges, in 2500 to 3200
+   iterations of about 10 ms each on the extracted cell: 25 to 30 s at tt,
+   up to 75 s at ss_cold. Cut-down decks, run with Newton alone at tt,
+   showed four causes. Cascoded diodes whose gate is taken above the
+   cascode (the slices' da, db and pd, the p conveyor's dp, the bias's pt,
+   ni and g) fail from 0 V and converge in 22 to 68 iterations with
+   nodesets on those nodes. The buffer's loop needs nodesets on first and
+   out, and the DC loop through the z nodes one on z1. The unselected
+   slices of cells 3 and 4 have their pair sources, degeneration midpoint,
+   mirror diodes and follower sources on leakage alone, and once n1, p4
+   and the z nodes are free they stop Newton even with every nodeset
+   above: with every slice selected the loop converges in 200 iterations.
+   Nodesets on the floating nodes make it worse (every DC method failed
+   with 669 and 874 nodes set), 1 Gohm ties to vss on them helped at tt
+   only, and switches that hold fa, fb and pd at vdd and sa, sb, da and db
+   at vss in an unselected slice, tried in a copy of the extracted netlist,
+   still left Newton diverging from the nodesets at all three corners, with
+   nodes of the selected slices at hundreds of volts. gminsteps 10 and
+   noopiter made it fail at tt. None of these is in the tree: every
+   operating point still comes from true gmin stepping, or from the
+   transient operating point where that fails too, and point_check.inc
+   judges each one. Dropping the extracted capacitors under 0.5 fF (97.0%
+   of the capacitance kept) took an operating point at tt from 51 s to
+   30 s, but at ss_cold every DC method then failed at codes 8 and 15 and
+   the transient operating point stood in (13631 and 16362 iterations, 260
+   to 300 s), where the whole extraction converges by dynamic gmin stepping
+   (2460 and 2646 iterations), so every capacitance is kept. Open
+   (signoff/pending, dc_operating_point): a defined idle state for an
+   unselected slice with the nodesets above, or a cell with no unselected
+   slices.
+
+7.18 Start-up probes on the extracted cell
+   The start-up bench read each bias line at a device of the cell
+   (@m.x1.xmr4 and the like), which the extracted netlist does not have, so
+   it printed no figure there. It now reads them through top-level
+   replicas (benches/line_replicas.inc), as the power_up bench does. On the
+   extracted cell at tt the sink lines creep into their 5% band, and the
+   figure moves with the step limit: 13.6, 14.8 and 18.7 us with limits of
+   20, 50 and 100 ns (10.7 us on the schematic with 100 ns), so the 20 ns
+   limit stays, at 6.7 minutes for the run.
+
+7.19 Trim search beyond the range
+   The first search from the trim law stopped the run when the aim of
+   101 kHz lay above code 15 or below code 0. The extracted cell's highest
+   corner at ss_cold is 99.49 kHz, so every searching bench would have
+   printed nothing there, where a successive approximation takes code 15.
+   The search now takes the end code in that case, and
+   tests/test_trim_search.py requires the successive approximation's pick
+   for an aim beyond either end.

@@ -8,9 +8,11 @@
 # side by side with the same size and the same four nets are one device with
 # M units, as in the schematic: ngspice then reads a filter deck in about 14 s
 # instead of 70 s, since each unit is otherwise its own instance of the kit's
-# binned subcircuit. Parallel units are exact. Capacitors under 0.5 fF are
-# dropped: they are 3847 of the 5158 that Magic extracts but only 3.0% of the
-# 11.79 pF, and each adds entries to the matrix of every operating point.
+# binned subcircuit. Parallel units are exact; the capacitances are kept as
+# extracted. Dropping the 3847 capacitors under 0.5 fF (3.0% of the 11.79
+# pF) took an operating point at tt from 51 s to 30 s, but at ss_cold it
+# then failed Newton, gmin and source stepping at every code tried, where
+# the whole netlist converges by dynamic gmin stepping (design notes 7.17).
 
 cd build/layout
 load cdta
@@ -20,7 +22,7 @@ select top cell
 extract all
 ext2spice lvs
 ext2spice format ngspice
-ext2spice cthresh 0.5
+ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice -o cdta_flat.spice
 

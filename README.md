@@ -72,9 +72,9 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---------|--------------|
 | `make typical` | netlists the cells with xschem and runs the main benches at tt on the schematic, without mismatch samples; it fails at the end if a row is missed |
-| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout= -D cdta_extracted=`), and prints `signoff/pending` |
+| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws and extracts the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` as it stands (every filter deck on the extracted cdta in all four positions), and prints `signoff/pending` |
 
-Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`.
+Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`. They still run the filter on the cdta schematic.
 
 | command | what it does |
 |---------|--------------|
@@ -82,7 +82,6 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make trim-mismatch` | trim bench on 300 mismatch samples at tt, with the mean plus 3 sigma of the largest step held to 3.95% |
 | `make crossings` | start-up, buffer loop and gm tracking at the crossings of the ranges (`benches/crossings.toml`), and the fc bench over vdd 1.7, 1.8, 1.9 V, 0, 27, 85 C and tt, ss, ff |
 | `make en-toggle` | the restart bench at tt, ss_cold and ff_hot |
-| `make drawn` | `signoff run` on the filter with the extracted cdta (parallel units merged, `layout/extract.tcl`) in all four positions, which takes about two to three times as long as on the schematic |
 
 `SIM_JOBS` sets the number of simulations at a time (8 by default).
 
@@ -98,7 +97,10 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `layout/cdta.tcl` | Magic script that draws the cdta (`make layout`); `layout/extract.tcl` writes its extracted netlist with parallel units merged; `layout/cdta_png.py` renders `doc/cdta_layout.png` |
 | `spice/jorpass.spice`, `spice/jorpass_core.spice` | the filter, hand-written |
 | `benches/` | ngspice testbenches, one per row group, and their shared includes |
-| `benches/noise_groups.py` | sums the noise contributions by z node and by device function (with tests) |
+| `benches/trim_search.inc`, `fc_point.inc`, `set_code.inc` | trim code pick at 27 C from the trim law, the -3 dB corner at one code, and the trim pins set without a reset (with tests) |
+| `benches/point_check.inc`, `op_check.inc` | operating point check after every analysis that yields a figure, from device values, and before a transient (with tests) |
+| `benches/line_replicas.inc`, `settle_time.inc` | top-level replicas that read the cells' bias lines on either netlist, and the settling time of the power-up bench (with tests) |
+| `benches/noise_groups.py` | sums the noise contributions by z node and by device function, on the schematic or the extracted cdta, whose devices it matches to the schematic's (with tests) |
 | `benches/tone_window.inc` | tone gain and mean offsets over a time window, used by the restart bench (with tests) |
 | `benches/loop_margin.inc` | phase margin of loops from their return ratios, used by the conveyor loop benches (with tests) |
 | `benches/spread.inc` | worst spread of gm R over temperature, used by the gm tracking bench (with tests) |
