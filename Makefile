@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle check clean
+.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn check clean
 
 all: netlists layout
 
@@ -53,7 +53,7 @@ typical: netlists
 # Runs outside CI, recorded in the design review and notes
 # -----------------------------------------------------------------------------
 # Each run goes on through a missed row and fails at the end. The filter
-# runs use the cdta schematic.
+# runs use the cdta schematic, except `make drawn`.
 RUNS     := build/runs
 SIM_JOBS ?= 8
 BLOCKS   := startup buffer_loop gm_tracking
@@ -83,6 +83,10 @@ crossings: netlists
 
 en-toggle: netlists
 	signoff sim signoff/jorpass.toml en_toggle --schematic --corner tt,ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(RUNS)/en_toggle
+
+# The whole filter sign-off with the extracted cdta in all four positions
+drawn: netlists layout
+	signoff run signoff/jorpass.toml -j $(SIM_JOBS) --out $(RUNS)/drawn
 
 # Tests and the whole sign-off, as CI runs them
 check:

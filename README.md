@@ -72,9 +72,9 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---------|--------------|
 | `make typical` | netlists the cells with xschem and runs the main benches at tt on the schematic, without mismatch samples; it fails at the end if a row is missed |
-| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws and extracts the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` as it stands (every filter deck on the extracted cdta in all four positions), and prints `signoff/pending` |
+| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws and extracts the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout= -D cdta_extracted=`), and prints `signoff/pending` |
 
-Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`. They still run the filter on the cdta schematic.
+Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`. They run the filter on the cdta schematic, except `make drawn`.
 
 | command | what it does |
 |---------|--------------|
@@ -82,6 +82,7 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make trim-mismatch` | trim bench on 300 mismatch samples at tt, with the mean plus 3 sigma of the largest step held to 3.95% |
 | `make crossings` | start-up, buffer loop and gm tracking at the crossings of the ranges (`benches/crossings.toml`), and the fc bench over vdd 1.7, 1.8, 1.9 V, 0, 27, 85 C and tt, ss, ff |
 | `make en-toggle` | the restart bench at tt, ss_cold and ff_hot |
+| `make drawn` | `signoff run` on the filter with the extracted cdta (parallel units merged, `layout/extract.tcl`) in all four positions, which would take about two hours on 8 cores |
 
 `SIM_JOBS` sets the number of simulations at a time (8 by default).
 
