@@ -10,6 +10,10 @@ vsource src 0 dc {vdd/2} ac 1
 set dut = "xdut."
 .endc
 
+* The filter at the run's own temperature first: a dead or railed filter
+* prints nothing, and the run is seen to start at its corner's temperature
+.include op_check.inc
+
 * ---------------------------------------------------------------------------
 * All codes at 27 C
 * ---------------------------------------------------------------------------

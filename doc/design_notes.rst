@@ -516,3 +516,47 @@ trim and settle timer in the bias, drawn cdta).
    The search now takes the end code in that case, and
    tests/test_trim_search.py requires the successive approximation's pick
    for an aim beyond either end.
+
+7.20 Run time on the extracted cell
+   Each filter bench on the extracted cell spends nearly all its time in
+   operating points by true gmin stepping (7.17), 50 to 75 s each with one
+   deck running and about two minutes with eight. The trim search now
+   measures code 8, the code that the trim law predicts and a neighbour
+   where needed, and a code change alters the trim sources without a
+   reset, so the netlist is not read again; point_check.inc reads each
+   point from device values after its own analysis, so no extra op is
+   taken for it. The table below gives the operating points of each bench
+   at one corner, counted from the runs' logs, and its time on the
+   extracted cell on commit 90c60c3 (tt, signoff sim, one deck at a time
+   beside other simulations, unless marked).
+
+   ============= ============== ============= ===============================
+   bench         points before  points after  time before, extracted
+   ============= ============== ============= ===============================
+   fc            7 a condition  3 a condition 7.7 min (0 and 85 C together)
+   trim          17             16            16.0 min at ss_cold (4 at once)
+   ac            10             6             9.9 min (4 at once)
+   noise         7              3             11.1 min at ff_hot (4 at once)
+   thd           9              5             12.3 min
+   function      7              4             12.1 min
+   supply        7              3             7.0 min
+   buffer_loop   7              3             6.8 min
+   conveyor_loop 10             6             10.3 min (4 at once)
+   gm_tracking   54             27            over 30 min, stopped
+   startup       0              0             14.7 min, no figure (7.18)
+   en_toggle     0              0             11.7 min
+   power_up      (new)          0             2.3 min at tt, 6.1 at ff_hot
+   ============= ============== ============= ===============================
+
+   The power_up times were taken on the extraction with the capacitors
+   under 0.5 fF dropped (7.17). gm_tracking reads R from the same AC
+   analysis as gm, as the kit's
+   resistor has no voltage coefficient (5.38% at tt on the schematic, as
+   before). On the extracted cell with eight decks at a time (a CI run
+   stopped after its fc runs), each fc run took about 10 minutes, with 3
+   to 5 operating points, and the trim bench at tt had measured 6 of its
+   16 codes after 11.7 minutes. At that rate the whole run, with its 10
+   mismatch samples of the fc, trim and thd benches, would take about two
+   hours against the 120-minute landing limit, so CI still runs the filter
+   on the cdta schematic (signoff/pending, cdta_extracted). Open: operating
+   points by Newton (7.17).

@@ -10,7 +10,9 @@ reading and calculation. A second reading of the plan and the specification
 added cases A1 and A2, and cases B1 and B2 were found while the first-cut
 benches were written. Cases R12 to R16 come from the second review, after
 the first cut, and the second cut of the cells (design notes, section 7),
-which is the design in the tree, answers most of them. The table below gives
+which is the design in the tree, answers most of them. Cases R17 to R21
+come from the third review, of the second cut and its drawn cell; R18 and
+R19 are answered, and R17, R20 and R21 are open. The table below gives
 each finding with its failing case, its severity, the fix and the test or
 run that covers it. A run named here is a bench of ``signoff/jorpass.toml``
 in the CI run (``-D cdta_layout=``, schematic netlists) unless it says
@@ -91,15 +93,15 @@ otherwise; "not run yet" means what it says.
        B1 for the optran line.
      - The project's init now takes the state 100 us after power-up, only
        after the DC methods fail (B1, design notes 7.12), and
-       ``op_check.inc`` judges the final operating point of every filter
-       bench. ``tests/test_optran.py`` runs a deck with no DC solution under
+       ``point_check.inc`` judges every operating point that yields a
+       figure (R19). ``tests/test_optran.py`` runs a deck with no DC solution under
        that line (DC methods first, then the node at 100 us) and under a
        zero step (an error and no figure). ``tests/test_op_check.py``
-       requires ``op_check.inc`` to stop the run on a failed op (DC methods
-       alone), a node off vcm, a missing node or a missing reference device,
-       and ``tests/test_trim_search.py`` requires ``trim_search.inc`` to stop
-       it when its first op fails or node tmon is missing. The fc searches
-       between those checks are not judged one by one.
+       requires ``op_check.inc`` and ``point_check.inc`` to stop the run on
+       a failed op (DC methods alone), a node off vcm, a missing node or a
+       missing reference device, and ``tests/test_trim_search.py`` requires
+       ``trim_search.inc`` to stop it when an op fails or the deck sets no
+       run temperature.
    * - R7
      - Offsets collect at z4, 154 mV at 3 sigma with eight biased conveyors.
      - moderate
@@ -179,8 +181,8 @@ otherwise; "not run yet" means what it says.
        restart_offset and restart_gain) read 28.8 mV and 0.059 dB worst with
        the z nodes held at vcm while en was low; with cell 4 on two slices
        that hold left 0.18 dB, and the hold now also acts while settle is
-       high (design notes 7.15). A supply ramp with en already high is not
-       covered (signoff/pending).
+       high (design notes 7.15). A supply ramp with en already high is the
+       ``power_up`` bench (R19).
    * - R16
      - One leaf at 7:7:5:1 currents cannot match densities in every cell.
      - serious
@@ -190,6 +192,69 @@ otherwise; "not run yet" means what it says.
        3.71% before the finger counts of design notes 7.11), the row
        pending. Cell 4 now runs two slices (design notes 7.14), a count the
        bench does not cover.
+   * - R17
+     - vcm is an input to every cell, since C2 to C4 return to vss while the
+       cells compare their z nodes against vcm: its gain to out peaks at
+       5.87 near 126 kHz at ff_hot, and every bench feeds vcm from an ideal
+       source.
+     - serious
+     - The filter made insensitive to its reference, benches fed through a
+       real reference with its noise, which the noise row counts.
+     - Not built yet (signoff/pending, vcm_reference).
+   * - R18
+     - ``cell_loop`` left the cell's own xa and xb unconnected, a fifth of
+       the n1 load, and ``conveyor_loop`` has run only on the schematic.
+     - serious
+     - The cell's own outputs on its inputs, as in the filter.
+     - ``cell_loop`` now puts the cell's own xb on n, as cell 1 loads n1,
+       and its xa on p. On the extracted cell (signoff/cdta.toml, CI run)
+       the margin reads 47.5 deg at tt, 47.5 at ss_cold and 63.1 at ff_hot,
+       against 50.2, 50.3 and 63.3 without them, so the row is met at
+       every corner. ``conveyor_loop`` on the extracted cell read 51.1 deg
+       on n1 at tt on commit 90c60c3; it runs in ``make drawn``, not in CI
+       (signoff/pending, cdta_extracted).
+   * - R19
+     - The trim bench took 16 figures from operating points that nothing
+       checked, the search steps of every bench were unchecked, and the
+       transient operating point is a power-up with en high that was never
+       simulated.
+     - serious
+     - Every operating point that yields a figure is checked, and the
+       power-up with en high is a bench.
+     - ``point_check.inc`` reads z1 to z4 and out against vcm, the
+       reference current and the settle and hold gates from device values
+       after every analysis that yields a figure: each search step, each of
+       the trim bench's 16 codes and each bench's own analyses, and
+       ``op_check.inc`` before the function bench's transient.
+       ``tests/test_op_check.py`` requires both to stop on a node off vcm,
+       a low reference, settle or hold high, a failed op or a missing
+       device, and the values read after an ac to equal the known answer.
+       ``power_up`` ramps the supply with en tied high (project row
+       power_up_settle, 20 us): [POWERUP]. The DC methods still fail at
+       some points, where the transient operating point stands in; the CI
+       run's are listed in signoff/pending (dc_operating_point).
+   * - R20
+     - The x-output mirrors are not in common centroid, and all seven slice
+       columns face the same way, so a gradient adds with one sign over the
+       23 outputs on n1.
+     - serious
+     - Each mirror device and its source resistor split into fingers in
+       common-centroid order with dummies, neighbouring slices mirrored.
+     - Not built yet (signoff/pending, centroid_mirrors).
+   * - R21
+     - CI judges the schematic, which passes rows that the drawn cell fails
+       (the highest trim corner at ss_cold and the noise at ff_hot).
+     - serious
+     - CI on the extracted cdta; the schematic in the extraction's device
+       form, wire loads from the drawn cell's pins, the capacitors centred
+       on the extracted netlist.
+     - Not met. CI on the extracted cell would take about two hours, past
+       the landing limit, because every operating point takes true gmin
+       stepping (design notes 7.17 and 7.20), so CI still runs the filter
+       on the cdta schematic. In a CI run on the extracted cell stopped
+       after its fc runs, the trimmed corner error was 0.50 to 4.73%. The
+       device form, the wire loads and the centring are not done
+       (signoff/pending, cdta_extracted).
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at
@@ -215,8 +280,9 @@ otherwise; "not run yet" means what it says.
        (``layout/extract.tcl``). The first filter runs on it found the
        schematic's single fingers 10% off the drawn cell (design notes
        7.11). CI runs the filter with ``-D cdta_layout= -D
-       cdta_extracted=``, and ``make drawn`` has been run in part (section
-       2, signoff/pending).
+       cdta_extracted=``, because on the extracted cell a whole run would
+       take about two hours (R21), and ``make drawn`` has been run in part
+       (section 2, signoff/pending).
    * - B1
      - The planned init line ``optran 0 0 0 100n 10u 0`` skips Newton, gmin
        and source stepping and always takes the transient operating point.
@@ -238,9 +304,13 @@ otherwise; "not run yet" means what it says.
      - With the finger counts of the drawn cell the DC methods failed at
        ff_hot on 14 of the 16 trim codes; the transient operating point
        after them (B1) gave trim steps as smooth as the DC points (3.63 to
-       3.69%). ``tests/test_op_check.py`` and ``tests/test_trim_search.py``
-       run their failed cases with the DC methods alone and require the
-       include to stop the run.
+       3.69%). Newton fails at every point of the whole filter, and true
+       gmin stepping takes about 3000 iterations (design notes 7.17); the
+       points of the CI run that took the transient operating point are
+       listed in signoff/pending (dc_operating_point).
+       ``tests/test_op_check.py`` and ``tests/test_trim_search.py`` run
+       their failed cases with the DC methods alone and require the include
+       to stop the run.
 
 2 Runs outside CI
 =================
