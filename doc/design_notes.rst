@@ -558,5 +558,8 @@ trim and settle timer in the bias, drawn cdta).
    16 codes after 11.7 minutes. At that rate the whole run, with its 10
    mismatch samples of the fc, trim and thd benches, would take about two
    hours against the 120-minute landing limit, so CI still runs the filter
-   on the cdta schematic (signoff/pending, cdta_extracted). Open: operating
-   points by Newton (7.17).
+   on the cdta schematic (signoff/pending, cdta_extracted). On the
+   schematic the whole of .ci/run took 44.2 minutes on a clean clone of
+   commit 48cdee6 (42.5 before), with the new power_up bench and the trim
+   bench's check at its run's temperature added. Open: operating points by
+   Newton (7.17).

@@ -230,9 +230,12 @@ otherwise; "not run yet" means what it says.
        a low reference, settle or hold high, a failed op or a missing
        device, and the values read after an ac to equal the known answer.
        ``power_up`` ramps the supply with en tied high (project row
-       power_up_settle, 20 us): [POWERUP]. The DC methods still fail at
-       some points, where the transient operating point stands in; the CI
-       run's are listed in signoff/pending (dc_operating_point).
+       power_up_settle, 20 us): 6.2, 15.7 and 6.0 us at tt, ss_cold and
+       ff_hot in the CI run, and 9.8, 17.5 and 6.7 us on the extracted
+       cell (capacitors under 0.5 fF dropped, signoff sim on d038457). The
+       DC methods still fail at some points, where the transient operating
+       point stands in; the CI run's seven are listed in signoff/pending
+       (dc_operating_point).
    * - R20
      - The x-output mirrors are not in common centroid, and all seven slice
        columns face the same way, so a gradient adds with one sign over the
@@ -357,7 +360,12 @@ Each line names the target that made its figures.
        the schematic picks code 0 and reads 149.7), 109.6 uVrms at
        ss_cold. The lowest corner at ff_hot is 97.77 kHz and the steps 3.22
        to 3.80%, met. At tt: gain +0.27 dB, 49.7 dB at 25 kHz, trimmed
-       error 1.36%, restart 3.6 mV and 0.090 dB, all met.
+       error 1.36%, restart 3.6 mV and 0.090 dB, all met. On commit
+       5f1acdf a whole signoff run on the extracted cell was stopped after
+       its fc runs, which took about 10 minutes each with eight decks at a
+       time: trimmed error 0.50 to 4.73% (worst ss_cold, 85 C), met, and
+       untrimmed up to 31.8% (ff_hot, 0 C); every operating point of those
+       runs converged by gmin stepping (design notes 7.20).
    * - ``make trim-mismatch``
      - Trim bench on 300 mismatch samples at tt (R4).
      - 276 of 300 samples give a figure. The largest step has a mean of

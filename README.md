@@ -21,19 +21,19 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 5340e1c, on the schematic netlists; the drawn cdta is judged on its own by `signoff/cdta.toml`, and the filter on the extracted cell (`make drawn`) has been run in part (section 2 of `doc/design_review.rst`), where it misses two rows that the schematic meets. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 48cdee6, on the schematic netlists. The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. The filter on the extracted cell is not signed off by CI, because every operating point there takes true gmin stepping and a whole run would take about two hours (design notes 7.17 and 7.20), and the rows marked extracted name the run that made them. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 2.26 % | 3.53 % | ss_cold temp=0 | fc | schematic | signoff run |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 2.26 % | 3.51 % | ss_cold temp=0 | fc | schematic | signoff run |
 | -3 dB corner error at mid-scale (stretch) | at most 15 % | 2.26 % | 34.2 % | ff_hot temp=0 | fc | schematic | signoff run |
 | largest trim step, 27 C | at most 4 % | 3.78 % | 3.83 % | ff_hot | trim | schematic | signoff run |
-| smallest trim step, 27 C | at least 0 % | 3.66 % | 3.24 % | ss_cold | trim | schematic | signoff run |
+| smallest trim step, 27 C | at least 0 % | 3.66 % | 3.26 % | ss_cold | trim | schematic | signoff run |
 | lowest corner over the codes, 27 C | at most 100 kHz | 75.9 kHz | 99.3 kHz | ff_hot | trim | schematic | signoff run |
-| highest corner over the codes, 27 C | at least 100 kHz | 131 kHz | 101.3 kHz | ss_cold | trim | schematic | signoff run |
+| highest corner over the codes, 27 C | at least 100 kHz | 131.3 kHz | 101.3 kHz | ss_cold | trim | schematic | signoff run |
 | gain at 500 kHz | -1 to +1 dB | -0.043 dB | -0.043 dB | tt | ac | schematic | signoff run |
 | attenuation at 25 kHz | at least 42 dB | 49.6 dB | 48.6 dB | ff_hot | ac | schematic | signoff run |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 122 uVrms | 149.7 uVrms | ff_hot | noise | schematic | signoff run |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 121.8 uVrms | 149.7 uVrms | ff_hot | noise | schematic | signoff run |
 | THD, 300 kHz, 100 mVpp | at most -40 dBc | -50.0 dBc | -45.8 dBc | ss_cold | thd | schematic | signoff run |
 | THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -39.7 dBc | -31.2 dBc | ss_cold | thd | schematic | signoff run |
 | supply current | at most 500 uA | 288 uA | 288 uA | tt | supply | schematic | signoff run |
@@ -45,23 +45,26 @@ The table below gives the second cut on transistors, which is the design in the 
 | fc error with mismatch, 10 samples | at most 8 % | 0.09 to 2.78 % |  | sample 1 | fc | schematic | signoff run |
 | trim steps with mismatch, 10 samples | 0 to 4 % | 3.52 to 3.83 % |  | sample 10 (largest) | trim | schematic | signoff run |
 | THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -50.7 to -46.2 dBc |  | sample 10 | thd | schematic | signoff run |
-| bias start-up loaded by the cells, worst of three enables | at most 20 us | 10.4 us | 14.2 us | ff_hot | startup | schematic | signoff run |
+| bias start-up loaded by the cells, worst of three enables | at most 20 us | 10.9 us | 14.2 us | ff_hot | startup | schematic | signoff run |
+| power-up with en tied high, lines and z nodes settled (project row) | at most 20 us | 6.2 us | 15.7 us | ss_cold | power_up | schematic | signoff run |
 | z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 3.9 mV | 6.0 mV | ss_cold | en_toggle | schematic | signoff run |
 | 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.038 dB | 0.038 dB | tt | en_toggle | schematic | signoff run |
 | z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | schematic | signoff run |
-| lone-cell conveyor phase margin, drawn cdta (signoff/cdta.toml) | at least 45 deg | 50.2 deg | 50.2 deg | tt | cell_loop | extracted | signoff run |
+| lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.36 % | 4.73 % | ss_cold temp=85 | fc | extracted | fc runs of a signoff run on commit 5f1acdf, stopped after them (design notes 7.20) |
+| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.36 % | 31.8 % | ff_hot temp=0 | fc | extracted | the same run |
 | highest corner over the codes, 27 C | at least 100 kHz | | 99.49 kHz (not met) | ss_cold | trim | extracted | signoff sim trim on 5340e1c |
 | lowest corner over the codes, 27 C | at most 100 kHz | | 97.77 kHz | ff_hot | trim | extracted | signoff sim trim on 5340e1c |
 | output noise, 100 kHz to 1 MHz | at most 150 uVrms | | 157.9 uVrms (not met) | ff_hot | noise | extracted | signoff sim noise on 5340e1c |
 | gain at 500 kHz, attenuation at 25 kHz | -1 to +1 dB, at least 42 dB | +0.27 dB, 49.7 dB | | | ac | extracted | signoff sim ac on 5340e1c |
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.36 % | | | fc | extracted | signoff sim fc on 5340e1c |
 | restart offset and gain, 20 us after each enable (project rows) | 60 mV, 0.1 dB | 3.6 mV, 0.090 dB | | | en_toggle | extracted | signoff sim en_toggle on 5340e1c |
+| power-up with en tied high (project row) | at most 20 us | 9.8 us | 17.5 us | ss_cold | power_up | extracted, capacitors under 0.5 fF dropped | signoff sim power_up on d038457 |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner (39.9 us at tt, 23.7 to 39.9 us over the three corners), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. In the CI run the fc, trim, ac, noise, thd, buffer_loop and conveyor_loop benches each took ngspice's transient operating point at one to seven points, nearly all at ss_cold (design notes 7.12); op_check.inc passed the final operating point of every run. The runs of section 2 are recorded in `doc/design_review.rst`: the filter on the extracted cell (`make drawn`) was run in part, and on commit 5340e1c it misses the highest trim corner at ss_cold (99.49 kHz against at least 100) and the noise at ff_hot (157.9 uVrms against 150), while trim at ff_hot, noise at ss_cold and ac, fc and restart at tt are met (`signoff/pending`); and `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner in the CI run (39.9 us at tt and ss_cold, 23.8 us at ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low); in the CI run seven points (four trim codes of the trim bench at ss_cold, and three search points of the conveyor_loop bench at ff_hot and ss_cold) took ngspice's transient operating point after the DC methods failed, and each passed its check (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4, and `make drawn` has not been run to the end.
 
-At ff_hot the noise bench splits the output noise by function: 105 uVrms from the gm slices, 77 uVrms from the conveyors, 70 uVrms from the pair-gate followers and their sinks, 5.0 uVrms from the bias-line filters, 4.7 uVrms from the reference diodes, 3.8 uVrms from the bias and 18.7 uVrms from the buffer, with 3.8% of the power in flicker noise.
+At ff_hot the noise bench splits the output noise by function: 105 uVrms from the gm slices, 77 uVrms from the conveyors, 70 uVrms from the pair-gate followers and their sinks, 5.0 uVrms from the bias-line filters, 4.7 uVrms from the reference diodes, 3.8 uVrms from the bias and 18.7 uVrms from the buffer, with 3.8% of the power in flicker noise. On the extracted cell (capacitors under 0.5 fF dropped, signoff sim noise at ff_hot on d038457, 157.2 uVrms in all) the groups read 110, 81 and 75 uVrms for the slices, conveyors and followers, every kind about 6% above the schematic, and the reference diodes 9.0 uVrms, as the extracted MCS makes about 3.8 times the noise of the schematic's.
 
 ## 2 Using it
 
