@@ -563,3 +563,12 @@ trim and settle timer in the bias, drawn cdta).
    commit 48cdee6 (42.5 before), with the new power_up bench and the trim
    bench's check at its run's temperature added. Open: operating points by
    Newton (7.17).
+
+7.21 Trim bench seen at 27 C only
+   With the search's first op at the run's temperature gone (7.19 and the
+   trim law), every analysis of the trim bench ran at 27 C, and signoff
+   refused its runs at ss_cold and ff_hot ("the deck ran at 27 C, not 0
+   C"), so the four trim rows gave no value there in a CI run on commit
+   8d91cbf. The bench now checks the filter's operating point at its run's
+   own temperature first (op_check.inc), as it did before, and the rows read
+   again at every corner in the CI run on 48cdee6.
