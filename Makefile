@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn check clean
+.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn model-sweeps model-step check clean
 
 all: netlists layout
 
@@ -87,6 +87,14 @@ en-toggle: netlists
 # The whole filter sign-off with the extracted cdta in all four positions
 drawn: netlists layout
 	signoff run signoff/jorpass.toml -j $(SIM_JOBS) --out $(RUNS)/drawn
+
+# Model runs on the corner parameter files of the model bench
+# (build/model/params_CORNER.txt). Both fail when there is none.
+model-sweeps:
+	python3 model/sweeps.py build/model
+
+model-step:
+	python3 model/step_response.py build/model
 
 # Tests and the whole sign-off, as CI runs them
 check:
