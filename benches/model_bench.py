@@ -10,6 +10,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
 import model_params  # noqa: E402
 
 LOG_ERROR = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -49,6 +51,17 @@ def simulate(folder, name, text, outputs):
     return text
 
 
+def run_model(folder, stem, arguments, out):
+    """The real-number model on the run's parameter file, written to out."""
+    out.unlink(missing_ok=True)
+    command = ["python3", str(ROOT / "model" / "run_model.py"), "--params", str(folder / f"params_{stem}.txt"),
+               *arguments, "--out", str(out)]
+    with open(folder / "model_run.log", "a") as log:
+        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"the model exited with {done.returncode}; see {folder / 'model_run.log'}")
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -79,10 +92,6 @@ def main():
     # Parameters and transistor response
     comments = [f"Jorpass model parameters at {corner}" + (f", mismatch seed {seed}" if seed else "")
                 + ", written by benches/model_bench.py from model_blocks.sp",
-                f"fixed capacitance on z2 {extra['fixed_z2']:.4g} F, z3 {extra['fixed_z3']:.4g} F, "
-                f"z4 {extra['fixed_z4']:.4g} F (not in the model)",
-                "conveyor current to z (not in the model): " + ", ".join(
-                    f"{node} {gain:.4f} with {1e9 * delay:.2f} ns" for node, (gain, delay) in extra["conveyors"].items()),
                 f"largest one-pole fit miss {100 * extra['fit_miss']:.3f}% of g ({extra['fit_miss_at']})"]
     text = model_params.format_params(params, comments)
     built = ROOT / "build" / "model"
@@ -95,16 +104,16 @@ def main():
     (built / f"filter_{stem}.txt").write_text(note + response)
     (folder / f"filter_{stem}.txt").write_text(note + response)
 
-    # Model at the same frequencies
+    # Model at the same frequencies, and swept for its own shape
     out = folder / f"model_{stem}.txt"
-    out.unlink(missing_ok=True)
-    command = ["python3", str(ROOT / "model" / "run_model.py"), "--params", str(folder / f"params_{stem}.txt"),
-               "--freqs", ",".join(f"{f:.10g}" for f, _ in transistor), "--out", str(out)]
-    with open(folder / "model_run.log", "w") as log:
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"the model exited with {done.returncode}; see {folder / 'model_run.log'}")
+    run_model(folder, stem, ["--freqs", ",".join(f"{f:.10g}" for f, _ in transistor)], out)
     passband, at_50k = model_params.compare(transistor, model_params.read_gain(out))
+    sweep = folder / f"model_sweep_{stem}.txt"
+    run_model(folder, stem, ["--sweep", "40e3", "1e6", "50"], sweep)
+    try:
+        shape = measure.shape_db(model_params.read_gain(sweep))
+    except measure.MeasureError as error:
+        raise BenchError(f"the model's sweep: {error}") from None
     closed, _ = model_params.compare(
         transistor, list(zip([f for f, _ in transistor], model_params.divider_gain(params, [f for f, _ in transistor]))))
 
@@ -113,6 +122,7 @@ def main():
     print(f"closed_form_error_db = {abs(closed):.4f}")
     print(f"passband_error_db = {abs(passband):.4f}")
     print(f"error_50k_db = {abs(at_50k):.4f}")
+    print(f"shape_db = {shape:.4f}")
 
 
 if __name__ == "__main__":

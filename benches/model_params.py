@@ -5,12 +5,14 @@ import cmath
 import math
 import re
 
-NAMES = """corner code c0 cp c2 c3 c4
+NAMES = """corner code c0 cp c2 c3 c4 cp2 cp3 cp4
 g1a g1b g2a g2b g3a g3b g4a g4b
 t1a t1b t2a t2b t3a t3b t4a t4b
 go1 go2 go3 go4
 rn1 rp2 rp3 rp4
 gxn1 gxp2 gxp3 gxp4
+an1 ap2 ap3 ap4
+tn1 tp2 tp3 tp4
 abuf fbuf cbuf""".split()
 
 # Fit band of every gm and of the buffer, and the highest frequency taken as
@@ -199,6 +201,8 @@ def extract(z_run, x_run, mim, corner, code):
         params[f"go{cell}"] = positive(f"go{cell}", low_point(frequencies, admittance).real)
         fixed[cell] = band_capacitance(frequencies, admittance) - params[mim_node[cell]]
     params["cp"] = positive("cp", fixed[1])
+    for cell in range(2, 5):
+        params[f"cp{cell}"] = positive(f"cp{cell}", fixed[cell])
 
     # C0 from its own current into in, a check on the z1 reading
     c0_seen = band_capacitance(frequencies, [i / v for i, v in zip(vector(z_run, "i(vin)"), vector(z_run, "v(z1)"))])
@@ -227,19 +231,17 @@ def extract(z_run, x_run, mim, corner, code):
         params["r" + node] = positive("r" + node, impedance.real)
         params["gx" + node] = positive("gx" + node, conductance)
 
-    # Current from each conveyor input to its z output, which the model takes
-    # as exactly one. The n conveyor inverts: current into n leaves by z.
-    transfers = {}
+    # Current from each conveyor input to its z output, gain and one-pole lag.
+    # The n conveyor inverts: current into n leaves by z.
     for cell, (node, port) in enumerate(CONVEYORS.items(), 1):
         sign = 1 if port.endswith(":n") else -1
         response = [sign * z / i for z, i in zip(vector(x_run, f"i(x{cell}:z)"), vector(x_run, f"i({port})"))]
         try:
-            transfers[node] = fit_pole(frequencies, response)[:2]
+            params["a" + node], params["t" + node], misses["a" + node] = fit_pole(frequencies, response)
         except ModelDataError as error:
             raise ModelDataError(f"conveyor of cell {cell}: {error}") from None
 
-    extra = {"fixed_z2": fixed[2], "fixed_z3": fixed[3], "fixed_z4": fixed[4], "conveyors": transfers,
-             "fit_miss": max(misses.values()), "fit_miss_at": max(misses, key=misses.get)}
+    extra = {"fit_miss": max(misses.values()), "fit_miss_at": max(misses, key=misses.get)}
     return params, extra
 
 
@@ -315,10 +317,11 @@ def divider_gain(params, frequencies):
     for f in frequencies:
         s = 2j * math.pi * f
         x = {f"{k}{side}": p[f"g{k}{side}"] / (1 + s * p[f"t{k}{side}"]) for k in range(1, 5) for side in "ab"}
-        v2 = x["1a"] / (1 + p["rp2"] * p["gxp2"]) / (s * p["c2"] + p["go2"])
-        v3 = x["2a"] * v2 / (1 + p["rp3"] * p["gxp3"]) / (s * p["c3"] + p["go3"])
-        v4 = x["3a"] * v3 / (1 + p["rp4"] * p["gxp4"]) / (s * p["c4"] + p["go4"])
-        admittance = (x["1b"] + x["2b"] * v2 + x["3b"] * v3 + (x["4a"] + x["4b"]) * v4) / (1 + p["rn1"] * p["gxn1"])
+        a = {node: p["a" + node] / (1 + s * p["t" + node]) / (1 + p["r" + node] * p["gx" + node]) for node in CONVEYORS}
+        v2 = x["1a"] * a["p2"] / (s * (p["c2"] + p["cp2"]) + p["go2"])
+        v3 = x["2a"] * v2 * a["p3"] / (s * (p["c3"] + p["cp3"]) + p["go3"])
+        v4 = x["3a"] * v3 * a["p4"] / (s * (p["c4"] + p["cp4"]) + p["go4"])
+        admittance = (x["1b"] + x["2b"] * v2 + x["3b"] * v3 + (x["4a"] + x["4b"]) * v4) * a["n1"]
         v1 = s * p["c0"] / (s * (p["c0"] + p["cp"]) + p["go1"] + admittance)
         out = p["abuf"] * v1 / (1 + s / (2 * math.pi * p["fbuf"]))
         gains.append(20 * math.log10(abs(out)))

@@ -6,15 +6,17 @@ module jorpass;
   // ---------------------------------------------------------------------------
   // Corner parameters
   // ---------------------------------------------------------------------------
-  localparam int NAMES = 38;
+  localparam int NAMES = 49;
 
   string names [0:NAMES-1] = '{
-      "corner", "code", "c0", "cp", "c2", "c3", "c4",
+      "corner", "code", "c0", "cp", "c2", "c3", "c4", "cp2", "cp3", "cp4",
       "g1a", "g1b", "g2a", "g2b", "g3a", "g3b", "g4a", "g4b",
       "t1a", "t1b", "t2a", "t2b", "t3a", "t3b", "t4a", "t4b",
       "go1", "go2", "go3", "go4",
       "rn1", "rp2", "rp3", "rp4",
       "gxn1", "gxp2", "gxp3", "gxp4",
+      "an1", "ap2", "ap3", "ap4",
+      "tn1", "tp2", "tp3", "tp4",
       "abuf", "fbuf", "cbuf"};
 
   real   value_of [0:NAMES-1];
@@ -24,11 +26,13 @@ module jorpass;
   int    code;
 
   real c0, cp, c2, c3, c4;
+  real cf [2:4];
   real ga [1:4], gb [1:4];
   real ta [1:4], tb [1:4];
   real go [1:4];
   real rn1, rp2, rp3, rp4;
   real gxn1, gxp2, gxp3, gxp4;
+  real ac [1:4], tc [1:4];         // conveyor into z1..z4: n1, p2, p3, p4
   real abuf, fbuf, cbuf, tbuf;
   bit  buffer_pole;
 
@@ -150,7 +154,8 @@ module jorpass;
       // Capacitances, time constants and resistances
       if (value < 0 && (name[0] == "c" || name[0] == "t" || name[0] == "r"))
         $fatal(1, "%s:%0d: %s is negative", file, line_number, name);
-      if (value <= 0 && (name == "c0" || name == "c2" || name == "c3" || name == "c4" || name == "fbuf"))
+      if (value <= 0 && (name == "c0" || name == "c2" || name == "c3" || name == "c4" || name == "fbuf" ||
+                         name == "an1" || name == "ap2" || name == "ap3" || name == "ap4"))
         $fatal(1, "%s:%0d: %s must be above zero", file, line_number, name);
       value_of[index] = value;
     end
@@ -170,6 +175,17 @@ module jorpass;
     c2 = named_value("c2");
     c3 = named_value("c3");
     c4 = named_value("c4");
+    cf[2] = named_value("cp2");
+    cf[3] = named_value("cp3");
+    cf[4] = named_value("cp4");
+    ac[1] = named_value("an1");
+    ac[2] = named_value("ap2");
+    ac[3] = named_value("ap3");
+    ac[4] = named_value("ap4");
+    tc[1] = named_value("tn1");
+    tc[2] = named_value("tp2");
+    tc[3] = named_value("tp3");
+    tc[4] = named_value("tp4");
     for (int k = 1; k <= 4; k++) begin
       ga[k] = named_value($sformatf("g%0da", k));
       gb[k] = named_value($sformatf("g%0db", k));
@@ -203,7 +219,8 @@ module jorpass;
   localparam int XA      = 5;     // xak at XA + k
   localparam int XB      = 9;     // xbk at XB + k
   localparam int OUT     = 14;
-  localparam int STATES  = 15;
+  localparam int CONVEY  = 14;    // conveyor k's current into z at CONVEY + k
+  localparam int STATES  = 19;
 
   real state [0:STATES-1];
   real probe [0:STATES-1];
@@ -223,7 +240,8 @@ module jorpass;
     real xa [1:4];
     real xb [1:4];
     real dvin;
-    real i_n1, i_p2, i_p3, i_p4;
+    real into [1:4];
+    real i_z  [1:4];
 
     for (int k = 1; k <= 4; k++) begin
       v[k]  = probe[Z + k];
@@ -237,16 +255,22 @@ module jorpass;
     dvin         =  amplitude * omega * probe[COSINE];
 
     // Conveyor inputs
-    i_n1 = (xb[1] + xb[2] + xb[3] + xa[4] + xb[4]) / (1 + rn1 * gxn1);
-    i_p2 = xa[1] / (1 + rp2 * gxp2);
-    i_p3 = xa[2] / (1 + rp3 * gxp3);
-    i_p4 = xa[3] / (1 + rp4 * gxp4);
+    into[1] = (xb[1] + xb[2] + xb[3] + xa[4] + xb[4]) / (1 + rn1 * gxn1);
+    into[2] = xa[1] / (1 + rp2 * gxp2);
+    into[3] = xa[2] / (1 + rp3 * gxp3);
+    into[4] = xa[3] / (1 + rp4 * gxp4);
+
+    // Conveyor current to z, gain and lag
+    for (int k = 1; k <= 4; k++) begin
+      i_z[k] = tc[k] > 0 ? probe[CONVEY + k] : ac[k] * into[k];
+      rate[CONVEY + k] = tc[k] > 0 ? (ac[k] * into[k] - probe[CONVEY + k]) / tc[k] : 0.0;
+    end
 
     // z nodes
-    rate[Z + 1] = (c0 * dvin - i_n1 - go[1] * v[1]) / (c0 + cp);
-    rate[Z + 2] = (i_p2 - go[2] * v[2]) / c2;
-    rate[Z + 3] = (i_p3 - go[3] * v[3]) / c3;
-    rate[Z + 4] = (i_p4 - go[4] * v[4]) / c4;
+    rate[Z + 1] = (c0 * dvin - i_z[1] - go[1] * v[1]) / (c0 + cp);
+    rate[Z + 2] = (i_z[2] - go[2] * v[2]) / (c2 + cf[2]);
+    rate[Z + 3] = (i_z[3] - go[3] * v[3]) / (c3 + cf[3]);
+    rate[Z + 4] = (i_z[4] - go[4] * v[4]) / (c4 + cf[4]);
 
     // Transconductor outputs
     for (int k = 1; k <= 4; k++) begin

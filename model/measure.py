@@ -117,6 +117,22 @@ def corner_frequency(table, reference_hz=1e6):
     raise MeasureError("the gain never reaches the -3 dB level")
 
 
+def shape_db(table, band=(100e3, 1e6)):
+    """Largest departure over band from a fourth-order Butterworth high-pass
+    at the table's own -3 dB corner, both normalised to the gain at the top
+    of the band, as benches/ac.sp judges the transistors."""
+    corner = corner_frequency(table, band[1])
+    top = gain_at(table, band[1])
+    points = [(f, g) for f, g in table if band[0] * 0.999 <= f <= band[1] * 1.001]
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} points between {band[0]:g} and {band[1]:g} Hz")
+    departures = []
+    for frequency, gain in points:
+        ratio = frequency / corner
+        departures.append(gain - top - 10 * math.log10(ratio ** 8 / (1 + ratio ** 8)))
+    return max(map(abs, departures))
+
+
 def attenuation_db(table, stop_hz=25e3, pass_hz=500e3):
     """Attenuation at stop_hz, counted from the gain at pass_hz."""
     return gain_at(table, pass_hz) - gain_at(table, stop_hz)

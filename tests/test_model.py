@@ -51,15 +51,19 @@ def transfer_db(values, frequency):
     def x(cell, side):
         return number(f"g{cell}{side}") / (1 + s * number(f"t{cell}{side}"))
 
+    def conveyor(name):
+        return number(f"a{name}") / (1 + s * number(f"t{name}"))
+
     def node(cell):
         division = 1 + number(f"rp{cell}") * number(f"gxp{cell}")
-        return 1 / (division * (s * number(f"c{cell}") + number(f"go{cell}")))
+        capacitance = number(f"c{cell}") + number(f"cp{cell}")
+        return conveyor(f"p{cell}") / (division * (s * capacitance + number(f"go{cell}")))
 
     # Y of z1, built from cell 4 back
     shunt = x(4, "a") + x(4, "b")
     for cell in (3, 2, 1):
         shunt = x(cell, "b") + x(cell, "a") * node(cell + 1) * shunt
-    shunt = shunt / (1 + number("rn1") * number("gxn1")) + number("go1")
+    shunt = shunt * conveyor("n1") / (1 + number("rn1") * number("gxn1")) + number("go1")
 
     c0, cp = number("c0"), number("cp")
     buffer = number("abuf")
@@ -195,6 +199,8 @@ BAD_FILES = {
     "negative lag":      ({"changes": {"t2a": "-1e-9"}}, f":{line_of('t2a')}: t2a is negative"),
     "negative r":        ({"changes": {"rp3": "-5"}}, f":{line_of('rp3')}: rp3 is negative"),
     "zero c":            ({"changes": {"c0": "0"}}, f":{line_of('c0')}: c0 must be above zero"),
+    "zero conveyor":     ({"changes": {"ap3": "0"}}, f":{line_of('ap3')}: ap3 must be above zero"),
+    "negative fixed c":  ({"changes": {"cp3": "-1e-15"}}, f":{line_of('cp3')}: cp3 is negative"),
     "code out of range": ({"changes": {"code": "16"}}, f":{line_of('code')}: code 16 is not an integer"),
     "code too long":     ({"changes": {"code": "40000000000"}}, f":{line_of('code')}: code 40000000000 is not"),
     "corner not a word": ({"changes": {"corner": "3tt"}}, f":{line_of('corner')}: corner 3tt is not a word"),
@@ -345,6 +351,31 @@ def test_attenuation_and_gain():
     assert measure.gain_at(table, 250e3) == pytest.approx(butterworth_db(250e3), abs=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.gain_at(table, 10e3)
+
+
+def test_shape_known():
+    frequencies = run_model.sweep_frequencies(40e3, 1e6, 100)
+    # a Butterworth response at 93 kHz, with a flat loss, sits on its own curve
+    table = [(f, butterworth_db(f, 93e3) - 0.4) for f in frequencies]
+    assert measure.shape_db(table) < 0.005
+    # a second-order Butterworth against the fourth-order one, both at 100 kHz
+    second = [(f, 10 * math.log10((f / 100e3) ** 4 / (1 + (f / 100e3) ** 4))) for f in frequencies]
+    assert measure.corner_frequency(second) == pytest.approx(100e3, rel=1e-3)
+    expected = max(abs(g - butterworth_db(f)) for f, g in second if 100e3 <= f <= 1e6)
+    assert measure.shape_db(second) == pytest.approx(expected, abs=0.01)
+    assert expected > 0.5
+    # a bump of 1.5 dB at 200 kHz, either sign
+    for sign in (1, -1):
+        bumped = [(f, butterworth_db(f) + sign * 1.5 * math.exp(-math.log(f / 200e3) ** 2 / 0.01)) for f in frequencies]
+        assert measure.shape_db(bumped) == pytest.approx(1.5, abs=0.05)
+
+
+def test_shape_refuses():
+    frequencies = run_model.sweep_frequencies(40e3, 1e6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.shape_db([(f, butterworth_db(f)) for f in frequencies if f <= 500e3])
+    with pytest.raises(measure.MeasureError):
+        measure.shape_db([(f, butterworth_db(f)) for f in frequencies if f >= 150e3])
 
 
 def test_read_table(tmp_path):

@@ -28,6 +28,7 @@ B2 = 3.4142135623730950
 KNOWN = {
     "corner": "tt", "code": 8,
     "c0": 16.4e-12, "cp": 0.21e-12, "c2": 33.3e-12, "c3": 40.6e-12, "c4": 65.0e-12,
+    "cp2": 0.52e-12, "cp3": 0.60e-12, "cp4": 0.71e-12,
     "g1a": 28.1e-6, "g1b": 27.9e-6, "g2a": 27.7e-6, "g2b": 28.3e-6,
     "g3a": 20.1e-6, "g3b": 19.9e-6, "g4a": 8.2e-6, "g4b": 7.9e-6,
     "t1a": 3.9e-9, "t1b": 4.1e-9, "t2a": 3.7e-9, "t2b": 4.3e-9,
@@ -35,12 +36,12 @@ KNOWN = {
     "go1": 31e-9, "go2": 17e-9, "go3": 23e-9, "go4": 29e-9,
     "rn1": 1650.0, "rp2": 1710.0, "rp3": 1590.0, "rp4": 1530.0,
     "gxn1": 0.21e-6, "gxp2": 41e-9, "gxp3": 37e-9, "gxp4": 29e-9,
+    "an1": 0.9937, "ap2": 0.9962, "ap3": 0.9951, "ap4": 0.9925,
+    "tn1": 11.8e-9, "tp2": 13.1e-9, "tp3": 12.4e-9, "tp4": 14.2e-9,
     "abuf": 0.9993, "fbuf": 12.5e6, "cbuf": 27e-15,
 }
-FIXED = {2: 0.52e-12, 3: 0.60e-12, 4: 0.71e-12}
 PINS = {"n1": ["x1:xb", "x2:xb", "x3:xb", "x4:xa", "x4:xb"], "p2": ["x1:xa"], "p3": ["x2:xa"], "p4": ["x3:xa"]}
 MIM = {"mim_c0": KNOWN["c0"], "mim_c2": KNOWN["c2"], "mim_c3": KNOWN["c3"], "mim_c4": KNOWN["c4"]}
-CONVEYOR = (0.9937, 11.8e-9)
 
 
 def write_wrdata(path, vectors):
@@ -58,7 +59,7 @@ def z_vectors(p, sign=1):
     vectors["v(out)"] = lambda s: p["abuf"] / (1 + s / (2 * math.pi * p["fbuf"]))
     vectors["i(vz1)"] = lambda s: -(s * (p["c0"] + p["cp"]) + p["go1"])
     for k in range(2, 5):
-        vectors[f"i(vz{k})"] = lambda s, k=k: -(s * (p[f"c{k}"] + FIXED[k]) + p[f"go{k}"])
+        vectors[f"i(vz{k})"] = lambda s, k=k: -(s * (p[f"c{k}"] + p[f"cp{k}"]) + p[f"go{k}"])
     vectors["i(vin)"] = lambda s: s * p["c0"]
     vectors["i(xbuffer:inp)"] = lambda s: s * p["cbuf"]
     for k in range(1, 5):
@@ -70,11 +71,11 @@ def z_vectors(p, sign=1):
 def x_vectors(p):
     """The conveyor-input-driven run: every input at 1."""
     vectors = {f"v({node})": (lambda s: 1 + 0j) for node in PINS}
-    transfer = lambda s: CONVEYOR[0] / (1 + s * CONVEYOR[1])  # noqa: E731
     for k, (node, port) in enumerate(model_params.CONVEYORS.items(), 1):
         vectors[f"i({port})"] = lambda s, node=node: 1 / p["r" + node]
         sign = 1 if port.endswith(":n") else -1
-        vectors[f"i(x{k}:z)"] = lambda s, node=node, sign=sign: sign * transfer(s) / p["r" + node]
+        vectors[f"i(x{k}:z)"] = lambda s, node=node, sign=sign: (
+            sign * p["a" + node] / (1 + s * p["t" + node]) / p["r" + node])
     for node, pins in PINS.items():
         for pin in pins:
             vectors[f"i({pin})"] = lambda s, node=node, pins=pins: p["gx" + node] / len(pins) + s * 16e-15
@@ -144,11 +145,7 @@ def test_extract_known_answer(tmp_path):
             assert params[name] == pytest.approx(KNOWN[name], rel=1e-6), name
         else:
             assert params[name] == pytest.approx(KNOWN[name], rel=1e-5), name
-    for k in range(2, 5):
-        assert extra[f"fixed_z{k}"] == pytest.approx(FIXED[k], rel=1e-4)
-    for node in PINS:
-        assert extra["conveyors"][node][0] == pytest.approx(CONVEYOR[0], rel=1e-9)
-        assert extra["conveyors"][node][1] == pytest.approx(CONVEYOR[1], rel=1e-6)
+    assert extra["fit_miss"] < 1e-6
 
 
 def test_extract_catches_a_factor_of_two(tmp_path):
@@ -265,7 +262,9 @@ def butterworth_params():
     params = dict(KNOWN, c0=c0, cp=cp, c2=c2, c3=c3, c4=c4, g1a=g1, g1b=g1, g2a=g2, g2b=g2, g3a=g3, g3b=g3,
                   g4a=g4 / 2, g4b=g4 / 2, go1=0, go2=0, go3=0, go4=0, abuf=1, fbuf=1e30)
     params.update({f"t{k}{side}": 0 for k in range(1, 5) for side in "ab"})
-    params.update({name: 0 for name in ("gxn1", "gxp2", "gxp3", "gxp4")})
+    params.update({name: 0 for name in ("gxn1", "gxp2", "gxp3", "gxp4", "cp2", "cp3", "cp4")})
+    params.update({"a" + node: 1 for node in model_params.CONVEYORS})
+    params.update({"t" + node: 0 for node in model_params.CONVEYORS})
     return params
 
 
@@ -346,3 +345,16 @@ def test_bench_fails_without_a_figure(tmp_path, ngspice, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert "passband_error_db" not in done.stdout and "error_50k_db" not in done.stdout
+
+
+def test_closed_form_is_the_systemverilog_model(tmp_path):
+    # the bench's closed form and model/jorpass.sv solve the same equations
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+    params_file = tmp_path / "params.txt"
+    params_file.write_text(model_params.format_params(KNOWN))
+    frequencies = [50e3, 100e3, 150e3, 400e3, 1e6]
+    model = run_model.tone_gains(params_file, frequencies, build=tmp_path)
+    closed = model_params.divider_gain(KNOWN, frequencies)
+    for (frequency, gain), expected in zip(model, closed):
+        assert gain == pytest.approx(expected, abs=0.005), frequency
