@@ -572,3 +572,47 @@ trim and settle timer in the bias, drawn cdta).
    8d91cbf. The bench now checks the filter's operating point at its run's
    own temperature first (op_check.inc), as it did before, and the rows read
    again at every corner in the CI run on 48cdee6.
+
+7.22 KLU solver on the extracted filter
+   An operating point of the extracted filter at tt (offsets deck, code 8,
+   alone) spends 23.3 s of its 36.5 s of analysis factoring the matrix:
+   9442 equations, 2915 Newton iterations, 8 ms a factorisation with
+   SPARSE. ngspice's KLU factors the same matrix in 1.3 ms. Looser
+   tolerances change nothing (abstol 1e-11 to 1e-9 and reltol 1e-2 give
+   the same 2779 iterations), and a nodeset on every node at the solution,
+   to 6 digits, still leaves Newton diverging, so the iterations are not
+   the convergence test's but a divergence. With KLU the DC methods
+   converge at ss_cold (dynamic gmin stepping) and ff_hot (true gmin
+   stepping), and the trim bench at ss_cold took 12.5 minutes against 34.5
+   with SPARSE, its 16 codes within 0.1% of SPARSE's (99.56 against 99.49
+   kHz at code 15, the spread that reltol allows the z nodes). At tt every
+   DC method fails with KLU and the transient operating point stands in,
+   at 10000 to 16000 iterations: with pivrel 1e-3, 2e-2, 0.1 and 1,
+   gminfactor 3 and 30, itl1 100, itl2 100, gmin 2e-12 and rshunt 1.2e10.
+   pivrel 0.5 (source stepping), gmin 1e-11 and rshunt 8e9 (true gmin
+   stepping) converge, in 7777 to 9443 iterations, and rshunt 8e9 moves z4
+   by 0.4 mV. A signoff run on the extracted cell with KLU at three decks
+   at a time (stopped) took the transient operating point at 5 of the 6 fc
+   points at tt, all 6 of the ac bench's and 5 of the trim bench's first 14.
+   tt carries the ten mismatch samples of the fc, trim and thd benches, so
+   KLU would save little there, ngspice has no noise analysis on KLU, and
+   the solver cannot be changed inside a deck's control block (option
+   sparse and reset leave KLU in place). SPARSE stays, and CI still runs
+   the filter on the cdta schematic (signoff/pending, cdta_extracted and
+   dc_operating_point).
+
+7.23 Model without the conveyors' transfer
+   The first model took each conveyor's input current to its z node with a
+   gain of exactly one and no lag, and its z2 to z4 capacitance as the MIM
+   values alone. Against the whole filter on the schematic (signoff sim
+   model, commit 61b74da with a closed form of the same equations standing
+   in for the Icarus run) it missed model_passband by 0.554 dB at tt and
+   0.735 dB at ss_cold. The block runs show each conveyor passing 0.992 to
+   0.997 of its input current with 12 to 14 ns of lag (14 to 17.5 ns on the
+   extracted cell), which on z1 acts as about -0.34 pF, and 0.46 to 0.82
+   pF of fixed capacitance on z2 to z4 beside the MIM capacitors. The model
+   now takes a gain and a one-pole lag for each conveyor (an1, ap2 to ap4,
+   tn1, tp2 to tp4) and the fixed capacitance on z2 to z4 (cp2 to cp4), all
+   from the same block runs, and signoff sim model on commit 4386304 reads
+   0.041, 0.045 and 0.042 dB over 100 kHz to 1 MHz and 0.038, 0.001 and
+   0.047 dB at 50 kHz at tt, ss_cold and ff_hot.

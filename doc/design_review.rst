@@ -149,9 +149,14 @@ otherwise; "not run yet" means what it says.
      - The model leaves out the cells' delay. At 25 ns per cell the
        transistors sit 0.54 dB above a delay-free model near 112 kHz.
      - serious
-     - The model takes each cell's gm with its excess phase, Cp and the
-       corner's MIM values.
-     - Not built yet (model rows pending).
+     - The model (``model/jorpass.sv``) takes each output's gm with its
+       excess phase, each conveyor's current gain and lag, Cp and the fixed
+       capacitance on z2 to z4, and the corner's MIM values, all from block
+       runs at the corner's trim code (``benches/model_bench.py``).
+     - ``tests/test_model.py::test_cell_delay``: 25 ns at every output lifts
+       112 kHz by 0.544 dB against the delay-free model. ``model`` bench:
+       0.041 to 0.045 dB from 100 kHz to 1 MHz and at most 0.047 dB at 50
+       kHz at tt, ss_cold and ff_hot on the schematic (design notes 7.23).
    * - R13
      - A bias-line filter of 3 Mohm into 5 pF adds more noise at 100 kHz
        than the diode it hides.
