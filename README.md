@@ -86,6 +86,8 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make crossings` | start-up, buffer loop and gm tracking at the crossings of the ranges (`benches/crossings.toml`), and the fc bench over vdd 1.7, 1.8, 1.9 V, 0, 27, 85 C and tt, ss, ff |
 | `make en-toggle` | the restart bench at tt, ss_cold and ff_hot |
 | `make drawn` | `signoff run` on the filter with the extracted cdta (parallel units merged, `layout/extract.tcl`) in all four positions, which would take about two hours on 8 cores |
+| `make model-sweeps` | the real-number model's magnitude from 20 kHz to 1 MHz on each corner's parameter file in `build/model/` (written by the model bench), with the -3 dB corner, the 25 kHz attenuation and the gain at 250 kHz, 500 kHz and 1 MHz |
+| `make model-step` | the model's response to a 0.5 V input step (overshoot, settling to 1%) and to a 10 kHz burst of 1 Vpp |
 
 `SIM_JOBS` sets the number of simulations at a time (8 by default).
 
@@ -110,6 +112,8 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `benches/spread.inc` | worst spread of gm R over temperature, used by the gm tracking bench (with tests) |
 | `benches/sample_stats.py` | mean, sigma and worst sample of a figure over mismatch samples (with tests) |
 | `benches/crossings.toml` | the corners at the crossings of the ranges, for `make crossings` |
+| `benches/model_bench.py`, `model_params.py`, `model_blocks.sp`, `model_filter.sp` | the model bench: trim pick and whole-filter response, block runs of the cells and the buffer in place, the parameters fitted from them, and the model against the transistors (with tests) |
+| `model/jorpass.sv` | real-number SystemVerilog model of the divider, one integrator a z node, run in Icarus by `model/run_model.py`; `model/measure.py`, `sweeps.py` and `step_response.py` take its figures (with tests) |
 | `signoff/jorpass.toml` | sign-off configuration of the filter; `jorpass.limits.toml` is the locked copy |
 | `signoff/cdta.toml` | sign-off configuration of the drawn cdta (DRC, LVS, the lone-cell loop on the extracted cell); `cdta.limits.toml` is the locked copy |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
