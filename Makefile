@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn model-sweeps model-step check clean
+.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn model-sweeps model-step \
+        thd-levels model-dynamic-range plots check clean
 
 all: netlists layout
 
@@ -95,6 +96,42 @@ model-sweeps:
 
 model-step:
 	python3 model/step_response.py build/model
+
+# -----------------------------------------------------------------------------
+# Datasheet curves and dynamic range
+# -----------------------------------------------------------------------------
+# The thd bench at pairs of output swings (low,high in Vpp) at one corner.
+# A run that misses the 200 mVpp row at a larger swing is expected, so the
+# runs' own verdicts are not used: dynamic_range.py reads every run's log
+# and fails on one that printed no figures.
+PYTHON     ?= build/venv/bin/python
+THD_CORNER ?= tt
+THD_LEVELS ?= 0.1,0.2 0.15,0.25 0.18,0.22
+THD_RUNS   := $(RUNS)/thd_levels
+
+thd-levels: netlists
+	rm -rf $(THD_RUNS)/$(THD_CORNER)_*
+	@for pair in $(THD_LEVELS); do \
+	    low=$${pair%,*}; high=$${pair#*,}; \
+	    signoff sim signoff/jorpass.toml thd --schematic --corner $(THD_CORNER) --samples 0 -j 1 \
+	        --at thd_low_vpp=$$low --at thd_high_vpp=$$high --out $(THD_RUNS)/$(THD_CORNER)_$${low}_$${high}; \
+	done; \
+	python3 doc/dynamic_range.py --thd $(THD_RUNS) --corner $(THD_CORNER)
+
+# Output noise from the noise bench's .noise at the same corner
+model-dynamic-range: thd-levels
+	signoff sim signoff/jorpass.toml noise --schematic --corner $(THD_CORNER) --samples 0 -j 1 \
+	    --out $(RUNS)/noise_$(THD_CORNER); \
+	status=$$?; \
+	python3 doc/dynamic_range.py --thd $(THD_RUNS) --corner $(THD_CORNER) \
+	    --noise $(RUNS)/noise_$(THD_CORNER)/spec/noise/$(THD_CORNER)/run.log || status=1; \
+	exit $$status
+
+# Curves of doc/*.png from a CI run (build/signoff/jorpass), the model bench
+# and make model-sweeps (build/model), and make thd-levels
+plots:
+	$(PYTHON) doc/plots.py --model build/model --runs build/signoff/jorpass \
+	    --thd $(THD_RUNS) --thd-corner $(THD_CORNER)
 
 # Tests and the whole sign-off, as CI runs them
 check:

@@ -8,9 +8,18 @@
 * printed is the fundamental's, peak to peak. The time step is at most 33 ns,
 * 100 a period: at tt this gives -50.39 dBc at 100 mVpp against -50.36 dBc
 * with 10 ns steps (both runs on the second-cut schematic).
+*
+* The two swings are parameters (thd_low_vpp, thd_high_vpp) so that other
+* levels can be run with signoff sim --at. The figure names keep the default
+* levels and then hold the low and high tone's THD.
 
 .include filter.inc
 vsource src 0 dc {vdd/2} ac 1 sin({vdd/2} 0 300k)
+
+.param thd_low_vpp  = 0.1
+.param thd_high_vpp = 0.2
+.csparam thd_low_vpp  = {thd_low_vpp}
+.csparam thd_high_vpp = {thd_high_vpp}
 
 .include trim_search.inc
 
@@ -22,8 +31,8 @@ let gain_300k = abs(v(out)/v(src))
 setplot const
 let gain_300k = ac1.gain_300k
 let out_vpp   = vector(2)
-let out_vpp[0] = 0.1
-let out_vpp[1] = 0.2
+let out_vpp[0] = thd_low_vpp
+let out_vpp[1] = thd_high_vpp
 let thd_dbc   = vector(2)
 destroy all
 
