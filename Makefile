@@ -104,10 +104,11 @@ model-step:
 # A run that misses the 200 mVpp row at a larger swing is expected, so the
 # runs' own verdicts are not used: dynamic_range.py reads every run's log
 # and fails on one that printed no figures.
-PYTHON     ?= build/venv/bin/python
-THD_CORNER ?= tt
-THD_LEVELS ?= 0.1,0.2 0.15,0.25 0.18,0.22
-THD_RUNS   := $(RUNS)/thd_levels
+PYTHON      ?= build/venv/bin/python
+THD_CORNER  ?= tt
+THD_LEVELS  ?= 0.1,0.2 0.15,0.25 0.18,0.22
+THD_CORNERS ?= $(THD_CORNER)
+THD_RUNS    := $(RUNS)/thd_levels
 
 thd-levels: netlists
 	rm -rf $(THD_RUNS)/$(THD_CORNER)_*
@@ -131,7 +132,7 @@ model-dynamic-range: thd-levels
 # and make model-sweeps (build/model), and make thd-levels
 plots:
 	$(PYTHON) doc/plots.py --model build/model --runs build/signoff/jorpass \
-	    --thd $(THD_RUNS) --thd-corner $(THD_CORNER)
+	    --thd $(THD_RUNS) --thd-corners $(THD_CORNERS)
 
 # Tests and the whole sign-off, as CI runs them
 check:

@@ -148,14 +148,16 @@ def read_thd(path):
     return list(zip(swings, thd))
 
 
-def thd_levels(folder, corner):
-    """THD against swing over every thd run under folder at one corner, by swing."""
-    logs = sorted(glob.glob(str(pathlib.Path(folder) / "*" / "spec" / "thd" / f"{corner}*" / "run.log")))
+def thd_levels(folders, corner):
+    """THD against swing over every thd run at one corner under the folders, by swing."""
+    folders = [folders] if isinstance(folders, (str, pathlib.Path)) else list(folders)
+    logs = sorted(log for folder in folders
+                  for log in glob.glob(str(pathlib.Path(folder) / "*" / "spec" / "thd" / f"{corner}*" / "run.log")))
     if not logs:
-        raise PlotError(f"no thd runs at {corner} under {folder} (make thd-levels)")
+        raise PlotError(f"no thd runs at {corner} under {' '.join(map(str, folders))} (make thd-levels)")
     points = sorted(point for log in logs for point in read_thd(log))
     if len(points) < 3:
-        raise PlotError(f"{len(points)} THD levels under {folder}, at least three needed")
+        raise PlotError(f"{len(points)} THD levels at {corner}, at least three needed")
     return points
 
 
@@ -220,9 +222,10 @@ def draw_noise(pyplot, spectra, out):
     save(pyplot, figure, out)
 
 
-def draw_thd(pyplot, points, corner, out):
+def draw_thd(pyplot, levels, out):
     figure, axis = pyplot.subplots(figsize=(5, 3))
-    axis.plot([1e3 * swing for swing, _ in points], [thd for _, thd in points], "o-", label=corner)
+    for corner, points in levels.items():
+        axis.plot([1e3 * swing for swing, _ in points], [thd for _, thd in points], "o-", label=corner)
     axis.axhline(THD_LIMIT_DBC, color="black", linestyle=":", linewidth=0.8)
     axis.set_xlabel("output swing, 300 kHz (mVpp)")
     axis.set_ylabel("THD (dBc)")
@@ -270,7 +273,8 @@ def gather(args):
     for corner in NOISE_CORNERS:
         attempt(("noise", corner), read_noise, find_run_file(args.runs, "noise", corner, "noise_spectrum.txt"))
     attempt("trim", read_trim, find_run_file(args.runs, "trim", TRIM_CORNER, "run.log"))
-    attempt("thd", thd_levels, args.thd, args.thd_corner)
+    for corner in args.thd_corners:
+        attempt(("thd", corner), thd_levels, args.thd, corner)
     if problems:
         raise PlotError("\n".join(problems))
     return inputs
@@ -281,8 +285,8 @@ def main(argv=None):
     parser.add_argument("--model", default="build/model", help="folder of filter_CORNER.txt and sweep_CORNER.txt")
     parser.add_argument("--runs", nargs="+", default=["build/signoff/jorpass"],
                         help="signoff run folders holding spec/noise and spec/trim, searched in order")
-    parser.add_argument("--thd", default="build/runs/thd_levels", help="folder of the thd-levels runs")
-    parser.add_argument("--thd-corner", default="tt")
+    parser.add_argument("--thd", nargs="+", default=["build/runs/thd_levels"], help="folders of the thd-levels runs")
+    parser.add_argument("--thd-corners", nargs="+", default=["tt"])
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     try:
@@ -303,7 +307,7 @@ def main(argv=None):
         print(f"plots: magnitude: {error}", file=sys.stderr)
         return 1
     draw_noise(pyplot, {corner: inputs[("noise", corner)] for corner in NOISE_CORNERS}, out / "noise.png")
-    draw_thd(pyplot, inputs["thd"], args.thd_corner, out / "thd_levels.png")
+    draw_thd(pyplot, {corner: inputs[("thd", corner)] for corner in args.thd_corners}, out / "thd_levels.png")
     draw_trim(pyplot, inputs["trim"], out / "trim.png")
     for name in ("magnitude", "noise", "thd_levels", "trim"):
         print(f"plots: wrote {out / name}.png")

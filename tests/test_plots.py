@@ -136,6 +136,17 @@ def test_thd_levels_sorted_over_runs(tmp_path):
     assert points[1] == (0.15, -45.0)
 
 
+def test_thd_levels_over_several_folders(tmp_path):
+    thd_run(tmp_path / "one", "a", (0.1, 0.2), (-50.0, -39.7))
+    thd_run(tmp_path / "two", "b", (0.15, 0.25), (-45.0, -35.0))
+    points = plots.thd_levels([tmp_path / "one", tmp_path / "two"], "tt")
+    assert [swing for swing, _ in points] == [0.1, 0.15, 0.2, 0.25]
+    assert plots.thd_levels([tmp_path / "one", tmp_path / "two"], "tt") == plots.thd_levels(
+        [tmp_path / "two", tmp_path / "one"], "tt")
+    with pytest.raises(plots.PlotError):
+        plots.thd_levels([tmp_path / "one", tmp_path / "two"], "ss_cold")
+
+
 def test_thd_levels_fail_on_a_run_without_figures(tmp_path):
     thd_run(tmp_path, "a", (0.1, 0.2), (-50.0, -39.7))
     broken = tmp_path / "b" / "spec" / "thd" / "tt" / "run.log"

@@ -114,5 +114,6 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `signoff/cdta.toml` | sign-off configuration of the drawn cdta (DRC, LVS, the lone-cell loop on the extracted cell); `cdta.limits.toml` is the locked copy |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
 | `tests/` | tests, their cases and the planted faults |
+| `doc/datasheet.rst` | the datasheet: pins, conditions, results, curves (`doc/plots.py`, `make plots`), trim and the totals of `doc/error_budget.rst` |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
