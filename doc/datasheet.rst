@@ -64,7 +64,7 @@ trim3..trim0   digital inputs  trim code, static CMOS levels, mid-scale 1000
 3 Operating conditions
 ======================
 
-Every figure of section 4 holds under the conditions below.
+The figures of section 4 are measured within the conditions below.
 
 ====================  ====================================================
 Condition             Value
@@ -521,8 +521,9 @@ rendered from its GDS by ``layout/cdta_png.py``.
 9 Figures not met
 =================
 
-The figures below are not met yet. Each stands in ``signoff/pending`` with
-its reason, and the design notes give the attempts.
+The figures below are not met yet. The binding rows stand in
+``signoff/pending`` with their reason, and the design notes give the
+attempts. The stretch rows gate nothing, and every run prints them.
 
 .. list-table::
    :header-rows: 1
@@ -535,15 +536,15 @@ its reason, and the design notes give the attempts.
    * - gm R spread over 0 to 85 C (project row)
      - at most 1 %
      - 4.82 % at ss_cold, 5.38 % at tt
-     - CI run on 5340e1c, and on 48cdee6 for tt
+     - CI run on 5340e1c (ss_cold), on 48cdee6 (tt)
    * - highest corner over the codes, 27 C, extracted cdta
      - at least 100 kHz
      - 99.49 kHz at ss_cold
      - signoff sim trim on 5340e1c
    * - output noise, 100 kHz to 1 MHz, extracted cdta
      - at most 150 uVrms
-     - 157.2 uVrms at ff_hot
-     - signoff sim noise on d038457
+     - 157.9 uVrms at ff_hot
+     - signoff sim noise on 5340e1c
    * - THD at 200 mVpp (stretch)
      - at most -40 dBc
      - -39.7 dBc at tt, -31.2 dBc at ss_cold

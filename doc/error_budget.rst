@@ -6,8 +6,9 @@ The output noise and the spread of the -3 dB corner of Jorpass are split
 here over the four CDTA cells, the bias, the MIM capacitors and the buffer.
 The noise split comes from transistor runs of the noise bench. The cutoff
 split moves the parameters of the real-number model by the spreads that
-block runs give and reads the corner's change from the model. Every run
-named here used the cdta schematic in all four cells, on commit 9a90aad.
+block runs give and reads the corner's change from the model. The runs
+made for this budget used the cdta schematic in all four cells, on commit
+9a90aad. Figures of earlier runs name their own commit.
 
 1 Noise
 =======
@@ -65,9 +66,8 @@ other           1.1     0.7     0.5     0.5
 At ff_hot the whole filter reads 149.66 uVrms against the specification's
 150 uVrms. The cells take 98.3 % of the power, so margin can come only
 from the cells themselves or from scaling every capacitor and gm together
-(architecture, section 5). On the
-extracted cdta the same bench reads 157.9 uVrms (signoff sim noise at ff_hot
-on 5340e1c, not rerun here).
+(architecture, section 5). On the extracted cdta the same bench reads
+157.9 uVrms (signoff sim noise at ff_hot on 5340e1c, not rerun here).
 
 2 Cutoff spread
 ===============
@@ -104,8 +104,9 @@ buffer pole     -20 %                                   estimate, no run
 ==============  ======================================  =====================
 
 The copy of the gm_tracking deck is the project's bench with one print
-added. It reads the same gm R spread as the CI run (5.38 % at tt, 4.82 % at
-ss_cold and 5.79 % at ff_hot, the worst over the codes). The gm of a cell is
+added, run in ngspice outside signoff with each corner's models. Its worst
+gm R spread over the codes reads 5.38 % at tt, 4.82 % at ss_cold and 5.79 %
+at ff_hot, the figures of the CI run on 48cdee6 at tt and ff_hot. The gm of a cell is
 its gm R times 1/R, so the cell and bias moves together give the cell's gm.
 The PDK's MIM model has no temperature coefficient, so the capacitors add
 nothing to the trimmed spread. The trim code was picked at 27 C by the
@@ -139,15 +140,16 @@ estimated error      +2.19  +0.59  +3.29    -2.70    -1.42   -0.35
 whole filter         2.26          3.51                      -0.45
 ===================  =====  =====  =======  =======  ======  ======
 
-The whole-filter figures are the fc bench's worst at tt (2.26 %, the worse
-of 0 and 85 C) and at ss_cold, 0 C (3.51 %, the worst corner) in the CI run
-on 48cdee6, and the corner at ff_hot, 85 C (99.55 kHz) from a copy of the
-ac bench's deck with a sweep from 10 kHz to 1 MHz added, run in ngspice
-outside signoff. The estimate stays within 0.25 percentage points of every
-one. A higher gm in cell 1 or 2 raises the corner and a higher gm in cell 3
-or 4 lowers it, so a drift common to the cells partly cancels. The drift of
-the reference resistor and the gm R drift of the cells nearly cancel at
-ff_hot, 85 C and add at ss_cold, 85 C.
+The whole-filter figures are the fc bench's worst at tt (2.26 %, the
+worse of 0 and 85 C, entered under 0 C where the estimate is larger) and at
+ss_cold, 0 C (3.51 %, the worst corner) in the CI run on 48cdee6, and the
+corner at ff_hot, 85 C (99.55 kHz) from a copy of the ac bench's deck with
+a sweep from 10 kHz to 1 MHz added, run in ngspice outside signoff. The
+estimate stays within 0.25 percentage points of every one. A higher gm in
+cell 1 or 2 raises the corner and a higher gm in cell 3 or 4 lowers it, so
+a drift common to the cells partly cancels. The drift of the reference
+resistor and the gm R drift of the cells nearly cancel at ff_hot, 85 C and
+add at ss_cold, 85 C.
 
 2.3 Untrimmed
 -------------
@@ -173,7 +175,8 @@ whole filter                           34.2
 ===================  =======  =======  ======  ======
 
 The whole-filter figure is the fc bench's worst untrimmed error, at ff_hot,
-0 C, in the CI run on 48cdee6. The estimate reads 1.1 % below it. The
+0 C, in the CI run on 48cdee6. The estimate reads 1.1 percentage points
+below it. The
 reference resistor and the MIM capacitors together set the untrimmed
 spread, and the trim must cover it.
 
