@@ -440,6 +440,42 @@ The -3 dB corner at 27 C at each trim code at tt is shown below.
 The curve comes from signoff sim trim at tt on commit 9a90aad, which printed
 the same figures as the CI run (steps of 3.66 to 3.78%).
 
+5.5 Model sweeps and step response
+----------------------------------
+
+The real-number model (``model/jorpass.sv``) runs on the parameter files
+that the model bench writes from its block runs at each corner's trim code.
+Its magnitude from 20 kHz to 1 MHz (``make model-sweeps``) gives the
+figures below.
+
+==========  ====  ==========  ===========  =========  =========  =========
+Corner      Code  -3 dB       Attenuation  Gain at    Gain at    Gain at
+                  (kHz)       25 kHz (dB)  250 kHz    500 kHz    1 MHz
+==========  ====  ==========  ===========  =========  =========  =========
+tt          8     102.01      49.60        -0.011     -0.059     -0.093
+ss_cold     15    103.62      50.60        +0.020     -0.066     -0.119
+ff_hot      0     99.56       48.62        -0.022     -0.064     -0.089
+==========  ====  ==========  ===========  =========  =========  =========
+
+Its response to a 0.5 V step at ``in`` and to three periods of a 10 kHz
+burst of 1 Vpp (``make model-step``) is given below. Overshoot is counted
+past vcm in percent of the step, settling to 1% of the step (or of the
+burst's peak at the output), and the rejection in the burst's last period.
+
+==========  ==========  ========  =========  ========  ==========
+Corner      Overshoot   Settling  Peak at    Burst     Settling
+            (%)         (us)      z1 (mV)    (dB)      after (us)
+==========  ==========  ========  =========  ========  ==========
+tt          35.20       17.94     483.3      81.51     9.52
+ss_cold     35.45       17.52     478.5      82.52     9.29
+ff_hot      35.13       18.42     483.4      80.54     9.87
+==========  ==========  ========  =========  ========  ==========
+
+The step's overshoot is that of a fourth-order Butterworth high-pass (the
+ideal divider gives 33.5%). Both tables come from the parameter files of
+``signoff sim signoff/jorpass.toml model --schematic`` on commit 4386304,
+with ``make model-sweeps`` and ``make model-step`` run on them.
+
 6 Trim
 ======
 
@@ -498,10 +534,10 @@ Their totals are given below.
      - 149.66 uVrms, 98.3 % of the power in the four cells
      - 149.66 uVrms
    * - trimmed corner error, worst over 0 to 85 C
-     - 3.29 % (ss_cold, 0 C), estimate
+     - 3.20 % (ss_cold, 0 C), estimate
      - 3.51 % (ss_cold, 0 C)
    * - untrimmed corner error, worst over 0 to 85 C
-     - 33.1 % (ff_hot, 0 C), estimate
+     - 33.3 % (ff_hot, 0 C), estimate
      - 34.2 % (ff_hot, 0 C)
 
 The noise split is measured by the noise bench. The cutoff split is an

@@ -592,8 +592,11 @@ trim and settle timer in the bias, drawn cdta).
    pivrel 0.5 (source stepping), gmin 1e-11 and rshunt 8e9 (true gmin
    stepping) converge, in 7777 to 9443 iterations, and rshunt 8e9 moves z4
    by 0.4 mV. A signoff run on the extracted cell with KLU at three decks
-   at a time (stopped) took the transient operating point at 5 of the 6 fc
-   points at tt, all 6 of the ac bench's and 5 of the trim bench's first 14.
+   at a time (commit 25313e2 with klu in the options and sparse in the noise
+   decks, stopped after its fc, trim, ac and noise runs, whose figures the
+   README's results table gives) took the transient operating point at 5 of
+   the 6 fc points at tt, all 6 of the ac bench's, 8 of the trim bench's 17
+   and 4 of the ac bench's 7 at ss_cold.
    tt carries the ten mismatch samples of the fc, trim and thd benches, so
    KLU would save little there, ngspice has no noise analysis on KLU, and
    the solver cannot be changed inside a deck's control block (option

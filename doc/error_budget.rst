@@ -79,10 +79,13 @@ from the cells themselves or from scaling every capacitor and gm together
 given fraction and measures the -3 dB corner against the gain at 1 MHz on
 the model in Icarus. The groups are each cell's two transconductances, the
 bias (every transconductance at once), the four MIM capacitors (C0, C2 to
-C4) and the buffer's pole. No parameter file from block runs exists yet, so
-the moves are applied to the design values of
-``tests/cases/model_params_typical.txt`` (model corner 99.08 kHz). The
-model's sensitivities, not its absolute corner, enter the budget.
+C4) and the buffer's pole. The moves are applied to the parameter files
+that the model bench wrote from its block runs at each corner and its trim
+code (``signoff sim signoff/jorpass.toml model --schematic`` on commit
+4386304; model corners 101.99 kHz at tt, 103.59 kHz at ss_cold, 0 C, and
+99.54 kHz at ff_hot, 85 C). The model's sensitivities, not its absolute
+corner, enter the budget, and the corner at 27 C comes from the
+whole-filter benches.
 
 The spread of each group was taken as follows.
 
@@ -99,8 +102,10 @@ bias            1/R of the reference resistor copy      the same runs
 MIM             none over temperature, +11.7 % at       the PDK's area and
                 ss_cold and -11.2 % at ff_hot (C0;      edge terms at the
                 +11.6 % and -11.1 % for C4)             drawn plate sizes
-buffer pole     -20 %                                   estimate, no run
-                                                        gives the pole
+buffer pole     -20 %                                   estimate; the model
+                                                        bench reads 12.4,
+                                                        10.0 and 14.8 MHz
+                                                        at the corners
 ==============  ======================================  =====================
 
 The copy of the gm_tracking deck is the project's bench with one print
@@ -127,16 +132,16 @@ measured it.
 Contribution (%)     tt     tt     ss_cold  ss_cold  ff_hot  ff_hot
                      0 C    85 C   0 C      85 C     0 C     85 C
 ===================  =====  =====  =======  =======  ======  ======
-cell 1               -0.73  +1.74  +0.58    -0.62    -1.55   +3.25
-cell 2               -0.80  +1.78  +0.61    -0.67    -1.73   +3.18
-cell 3               +0.32  -0.61  -0.23    +0.28    +0.75   -0.99
-cell 4               +0.32  -0.72  -0.26    +0.29    +0.70   -1.30
-bias                 +1.28  -3.21  +1.28    -3.21    +1.28   -3.21
+cell 1               -0.70  +1.67  +0.53    -0.57    -1.52   +3.17
+cell 2               -0.79  +1.77  +0.61    -0.67    -1.72   +3.17
+cell 3               +0.29  -0.55  -0.18    +0.22    +0.70   -0.92
+cell 4               +0.32  -0.71  -0.25    +0.28    +0.69   -1.28
+bias                 +1.29  -3.22  +1.29    -3.21    +1.29   -3.22
 MIM capacitors       0      0      0        0        0       0
-buffer pole          -0.03  -0.03  -0.03    -0.03    -0.03   -0.03
-all groups           +0.33  -1.25  +1.95    -3.96    -0.74   +0.34
+buffer pole          -0.08  -0.08  -0.12    -0.12    -0.06   -0.06
+all groups           +0.28  -1.30  +1.87    -4.05    -0.77   +0.31
 corner at 27 C       +1.86  +1.86  +1.31    +1.31    -0.69   -0.69
-estimated error      +2.19  +0.59  +3.29    -2.70    -1.42   -0.35
+estimated error      +2.15  +0.54  +3.20    -2.80    -1.45   -0.38
 whole filter         2.26          3.51                      -0.45
 ===================  =====  =====  =======  =======  ======  ======
 
@@ -145,7 +150,7 @@ worse of 0 and 85 C, entered under 0 C where the estimate is larger) and at
 ss_cold, 0 C (3.51 %, the worst corner) in the CI run on 48cdee6, and the
 corner at ff_hot, 85 C (99.55 kHz) from a copy of the ac bench's deck with
 a sweep from 10 kHz to 1 MHz added, run in ngspice outside signoff. The
-estimate stays within 0.25 percentage points of every one. A higher gm in
+estimate stays within 0.31 percentage points of every one. A higher gm in
 cell 1 or 2 raises the corner and a higher gm in cell 3 or 4 lowers it, so
 a drift common to the cells partly cancels. The drift of the reference
 resistor and the gm R drift of the cells nearly cancel at ff_hot, 85 C and
@@ -162,20 +167,20 @@ error from 100 kHz with the corner of 101.86 kHz at tt.
 Contribution (%)     ss_cold  ss_cold  ff_hot  ff_hot
                      0 C      85 C     0 C     85 C
 ===================  =======  =======  ======  ======
-cell 1               -0.38    +1.48    -0.82   +2.02
+cell 1               -0.36    +1.42    -0.79   +1.94
 cell 2               -0.41    +1.51    -0.90   +2.04
-cell 3               +0.16    -0.53    +0.37   -0.69
-cell 4               +0.15    -0.62    +0.37   -0.83
-bias                 -10.43   -14.40   +17.97  +12.74
-MIM capacitors       -10.05   -10.05   +11.99  +11.99
-buffer pole          -0.03    -0.03    -0.03   -0.03
-all groups           -19.85   -21.69   +30.71  +29.20
-estimated error      -18.4    -20.2    +33.1   +31.6
+cell 3               +0.14    -0.48    +0.34   -0.62
+cell 4               +0.15    -0.61    +0.36   -0.81
+bias                 -10.47   -14.45   +18.05  +12.80
+MIM capacitors       -10.12   -10.12   +12.08  +12.08
+buffer pole          -0.08    -0.08    -0.08   -0.08
+all groups           -19.99   -21.83   +30.83  +29.32
+estimated error      -18.5    -20.4    +33.3   +31.7
 whole filter                           34.2
 ===================  =======  =======  ======  ======
 
 The whole-filter figure is the fc bench's worst untrimmed error, at ff_hot,
-0 C, in the CI run on 48cdee6. The estimate reads 1.1 percentage points
+0 C, in the CI run on 48cdee6. The estimate reads 0.9 percentage points
 below it. The
 reference resistor and the MIM capacitors together set the untrimmed
 spread, and the trim must cover it.
@@ -196,14 +201,15 @@ The totals below are those that the datasheet quotes.
      - 149.66 uVrms
      - 149.66 uVrms
    * - trimmed corner error, worst over 0 to 85 C
-     - 3.29 % (ss_cold, 0 C)
+     - 3.20 % (ss_cold, 0 C)
      - 3.51 % (ss_cold, 0 C)
    * - untrimmed corner error, worst over 0 to 85 C
-     - 33.1 % (ff_hot, 0 C)
+     - 33.3 % (ff_hot, 0 C)
      - 34.2 % (ff_hot, 0 C)
 
 The noise split is measured. The cutoff split is an estimate. Its spreads
 come from block runs of the cell and the bias (schematic, three corners),
 the PDK's MIM corners and an assumed buffer pole move, and its
-sensitivities from the model at design values, not from block-run
-parameters.
+sensitivities from the model on the model bench's block-run parameters.
+Cell 4 runs 2 slices, and its gm R spread is taken from the 1-slice runs
+of the gm tracking bench, which runs 1, 5 and 7 slices.

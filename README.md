@@ -52,12 +52,15 @@ The table below gives the second cut on transistors, which is the design in the 
 | z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | schematic | signoff run |
 | lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.36 % | 4.73 % | ss_cold temp=85 | fc | extracted | fc runs of a signoff run on commit 5f1acdf, stopped after them (design notes 7.20) |
-| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.36 % | 31.8 % | ff_hot temp=0 | fc | extracted | the same run |
-| highest corner over the codes, 27 C | at least 100 kHz | | 99.49 kHz (not met) | ss_cold | trim | extracted | signoff sim trim on 5340e1c |
-| lowest corner over the codes, 27 C | at most 100 kHz | | 97.77 kHz | ff_hot | trim | extracted | signoff sim trim on 5340e1c |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | | 157.9 uVrms (not met) | ff_hot | noise | extracted | signoff sim noise on 5340e1c |
-| gain at 500 kHz, attenuation at 25 kHz | -1 to +1 dB, at least 42 dB | +0.27 dB, 49.7 dB | | | ac | extracted | signoff sim ac on 5340e1c |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.35 % | 4.71 % | ss_cold temp=85 | fc | extracted | KLU run on 25313e2, stopped (design notes 7.22) |
+| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.35 % | 31.8 % | ff_hot temp=0 | fc | extracted | the same run |
+| largest trim step, 27 C | at most 4 % | 3.76 % | 3.81 % | ff_hot | trim | extracted | the same run |
+| smallest trim step, 27 C | at least 0 % | 3.64 % | 3.19 % | ss_cold | trim | extracted | the same run |
+| lowest corner over the codes, 27 C | at most 100 kHz | 74.8 kHz | 97.8 kHz | ff_hot | trim | extracted | the same run |
+| highest corner over the codes, 27 C | at least 100 kHz | 128.8 kHz | 99.56 kHz (not met) | ss_cold | trim | extracted | the same run |
+| gain at 500 kHz | -1 to +1 dB | +0.27 dB | +0.33 dB | ff_hot | ac | extracted | the same run |
+| attenuation at 25 kHz | at least 42 dB | 49.7 dB | 49.7 dB | tt | ac | extracted | the same run |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 127.1 uVrms | 157.9 uVrms (not met) | ff_hot | noise | extracted | the same run (noise on SPARSE) |
 | restart offset and gain, 20 us after each enable (project rows) | 60 mV, 0.1 dB | 3.6 mV, 0.090 dB | | | en_toggle | extracted | signoff sim en_toggle on 5340e1c |
 | power-up with en tied high (project row) | at most 20 us | 9.8 us | 17.5 us | ss_cold | power_up | extracted, capacitors under 0.5 fF dropped | signoff sim power_up on d038457 |
 | model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
