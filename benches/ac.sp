@@ -3,9 +3,9 @@
 * ac.sp : passband gain, attenuation and Butterworth shape, trimmed
 * =============================================================================
 * Gains are taken from the filter pin in to out. The attenuation at 25 kHz is
-* counted from the gain at 500 kHz. Nothing is printed when the response,
-* normalised to its gain at 1 MHz, departs by more than 1 dB from a
-* Butterworth response at the measured fc anywhere from 100 kHz to 1 MHz.
+* counted from the gain at 500 kHz. shape_db is the largest departure of the
+* response, normalised to its gain at 1 MHz, from a Butterworth response at
+* the measured fc from 100 kHz to 1 MHz.
 
 .include filter.inc
 vsource src 0 dc {vdd/2} ac 1
@@ -33,11 +33,8 @@ let fc_run = fc_code[pick]
 ac dec 50 100k 1meg
 .include point_check.inc
 let gain     = db(v(out)/v(in))
-let points   = length(gain)
-let ratio    = real(frequency) / const.fc_run
-let ideal    = 10 * log10(ratio^8 / (1 + ratio^8))
-let shape    = gain - gain[points - 1] - ideal
-let shape_db = vecmax(abs(shape))
+let freq     = real(frequency)
+.include shape.inc
 setplot const
 let shape_db = ac1.shape_db
 destroy all
@@ -58,9 +55,5 @@ let fc_khz       = fc_run / 1e3
 destroy all
 
 print shape_db fc_khz
-if shape_db gt 1
-  echo "response departs from Butterworth by more than 1 dB: no figure is printed"
-  quit 1
-end
 print gain_500k_db atten_25k_db
 .endc

@@ -269,12 +269,13 @@ otherwise; "not run yet" means what it says.
        150 kHz, which trim and the single-point rows hide.
      - moderate
      - Long NMOS devices only as fixed current sources in the transconductor
-       (one-sided folded output into PMOS mirrors). The ac bench prints no
-       figure when the response departs by more than 1 dB from Butterworth
-       at its own fc between 100 kHz and 1 MHz.
-     - ``ac`` prints ``shape_db`` and refuses to print its rows above 1 dB.
-       The p conveyor's inverting mirror is still an NMOS of L 8 um in the
-       signal path (23 ns). The rows print at every corner.
+       (one-sided folded output into PMOS mirrors). The ac bench's
+       ``shape_db`` (``benches/shape.inc``) holds the response within 1 dB
+       of Butterworth at its own fc between 100 kHz and 1 MHz.
+     - Project row ac_shape, at most 1 dB (``tests/test_shape.py``): 0.18 to
+       0.38 dB on the schematic, and the planted bias ratio fault reads 5.0
+       to 7.8 dB. The p conveyor's inverting mirror is still an NMOS of L 8
+       um in the signal path (23 ns).
    * - A2
      - No configuration covers the drawn cell, so the rows could pass on its
        schematic alone.
