@@ -92,14 +92,15 @@ ff_hot     ff       1.9 V   85 C         low           low
 ============================
 
 The figures below come from ``signoff run signoff/jorpass.toml -D
-cdta_layout= -D cdta_extracted=`` as CI ran it on commit 48cdee6 (the cdta
+cdta_layout= -D cdta_extracted=`` as CI ran it on commit 3b2ef73 (the cdta
 schematic in all four cells), unless the run column names another. The tt
 column gives the typical corner, and for the fc rows the worse of 0 and
 85 C at it. The worst column is the worst of tt, ss_cold and ff_hot, with
 its corner. The CI run's table gives those two columns only, so the third
 corner of each row is not listed here. Rows marked extracted ran the filter
-with the drawn cdta in all four positions. No figure comes from the model
-yet.
+with the drawn cdta in all four positions. The model rows compare the
+real-number model, built from the model bench's block runs, with the
+whole filter on the cdta schematic in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -296,53 +297,67 @@ yet.
      - CI
    * - -3 dB corner error, trimmed at 27 C, 0 to 85 C
      - at most 8 %
-     - 1.36 %
-     - 4.73 %
+     - 1.35 %
+     - 4.71 %
      - ss_cold, 85 C
      - extracted
-     - fc runs of a signoff run on 5f1acdf
+     - KLU run on 25313e2 (design notes 7.22)
    * - -3 dB corner error at mid-scale (stretch)
      - at most 15 %
-     - 1.36 %
+     - 1.35 %
      - 31.8 %
      - ff_hot, 0 C
      - extracted
      - the same run
-   * - highest corner over the codes, 27 C
-     - at least 100 kHz
-     -
-     - 99.49 kHz (not met)
-     - ss_cold
-     - extracted
-     - signoff sim trim on 5340e1c
-   * - lowest corner over the codes, 27 C
-     - at most 100 kHz
-     -
-     - 97.77 kHz
+   * - largest trim step, 27 C
+     - at most 4 %
+     - 3.76 %
+     - 3.81 %
      - ff_hot
      - extracted
-     - signoff sim trim on 5340e1c
+     - the same run
+   * - smallest trim step, 27 C
+     - at least 0 %
+     - 3.64 %
+     - 3.19 %
+     - ss_cold
+     - extracted
+     - the same run
+   * - highest corner over the codes, 27 C
+     - at least 100 kHz
+     - 128.8 kHz
+     - 99.56 kHz (not met)
+     - ss_cold
+     - extracted
+     - the same run
+   * - lowest corner over the codes, 27 C
+     - at most 100 kHz
+     - 74.8 kHz
+     - 97.8 kHz
+     - ff_hot
+     - extracted
+     - the same run
    * - output noise, 100 kHz to 1 MHz, from .noise
      - at most 150 uVrms
-     -
+     - 127.1 uVrms
      - 157.9 uVrms (not met)
      - ff_hot
      - extracted
-     - signoff sim noise on 5340e1c
+     - the same run
    * - gain at 500 kHz
      - -1 to +1 dB
      - +0.27 dB
-     -
-     -
+     - +0.33 dB
+     - ff_hot
      - extracted
-     - signoff sim ac on 5340e1c
+     - the same run
    * - attenuation at 25 kHz
      - at least 42 dB
      - 49.7 dB
-     -
-     -
+     - 49.7 dB
+     - tt
      - extracted
-     - signoff sim ac on 5340e1c
+     - the same run
    * - power-up with en tied high
      - at most 20 us
      - 9.8 us
@@ -350,13 +365,27 @@ yet.
      - ss_cold
      - extracted, capacitors under 0.5 fF dropped
      - signoff sim power_up on d038457
-   * - model against transistors, 100 kHz to 1 MHz and at 50 kHz
-     - 0.5 dB, 1 dB
-     - not built
-     -
-     -
+   * - model against transistors, 100 kHz to 1 MHz
+     - at most 0.5 dB
+     - 0.041 dB
+     - 0.045 dB
+     - ss_cold
+     - model against schematic
+     - CI
+   * - model against transistors at 50 kHz
+     - at most 1 dB
+     - 0.038 dB
+     - 0.047 dB
+     - ff_hot
+     - model against schematic
+     - CI
+   * - model's shape against Butterworth at its own fc (project row)
+     - at most 1 dB
+     - 0.21 dB
+     - 0.36 dB
+     - ss_cold
      - model
-     - none
+     - CI
 
 The dynamic range below is the output swing at which the THD of the
 300 kHz tone reaches -40 dBc, against the output noise from 100 kHz to
@@ -572,27 +601,23 @@ attempts. The stretch rows gate nothing, and every run prints them.
    * - gm R spread over 0 to 85 C (project row)
      - at most 1 %
      - 4.82 % at ss_cold, 5.38 % at tt
-     - CI run on 5340e1c (ss_cold), on 48cdee6 (tt)
+     - CI run on 5340e1c (ss_cold), on 3b2ef73 (tt)
    * - highest corner over the codes, 27 C, extracted cdta
      - at least 100 kHz
-     - 99.49 kHz at ss_cold
-     - signoff sim trim on 5340e1c
+     - 99.56 kHz at ss_cold
+     - KLU run on 25313e2
    * - output noise, 100 kHz to 1 MHz, extracted cdta
      - at most 150 uVrms
      - 157.9 uVrms at ff_hot
-     - signoff sim noise on 5340e1c
+     - KLU run on 25313e2 (noise on SPARSE)
    * - THD at 200 mVpp (stretch)
      - at most -40 dBc
      - -39.7 dBc at tt, -31.2 dBc at ss_cold
-     - CI run on 48cdee6
+     - CI run on 3b2ef73
    * - -3 dB corner error at mid-scale (stretch)
      - at most 15 %
      - 31.8 % at ff_hot, 0 C (extracted)
-     - fc runs on 5f1acdf
-   * - model against transistors
-     - 0.5 dB, 1 dB at 50 kHz
-     - not built
-     -
+     - KLU run on 25313e2
 
 The filter is signed off in CI on the cdta schematic, because a whole run
 on the extracted cell would take about two hours. Besides the rows above,

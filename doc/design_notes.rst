@@ -619,3 +619,16 @@ trim and settle timer in the bias, drawn cdta).
    from the same block runs, and signoff sim model on commit 4386304 reads
    0.041, 0.045 and 0.042 dB over 100 kHz to 1 MHz and 0.038, 0.001 and
    0.047 dB at 50 kHz at tt, ss_cold and ff_hot.
+
+7.24 A planted fault that printed no figure
+   The planted bias ratio fault (tests/faults/bias_iota3_ratio.patch) first
+   named passband_gain as the filter row that it must fail. The ac bench
+   printed no figure when its shape departed from Butterworth by more than
+   1 dB, and with the fault it departs by 5.0 to 7.8 dB, so the row read no
+   value. signoff counts a fault as caught only where a row goes from pass
+   to fail, and the CI run on commit cff1126 failed with "no item of
+   spec:passband_gain went from pass to fail". The ac bench now prints its
+   shape, judged by the project row ac_shape (at most 1 dB, 0.18 to 0.38 dB
+   on the schematic), with the shape step in benches/shape.inc and its
+   tests, and the fault names ac_shape. The passband and attenuation rows
+   print at any shape, and ac_shape fails the run where the shape is off.

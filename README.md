@@ -21,7 +21,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 48cdee6, on the schematic netlists. The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. The filter on the extracted cell is not signed off by CI, because every operating point there takes true gmin stepping and a whole run would take about two hours (design notes 7.17 and 7.20), and the rows marked extracted name the run that made them. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 3b2ef73, on the schematic netlists, and the model rows from the model bench in the same run. The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. The filter on the extracted cell is not signed off by CI, because every operating point there takes true gmin stepping and a whole run would take about two hours (design notes 7.17, 7.20 and 7.22), and the rows marked extracted name the run that made them. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the same figures with the curves, the trim codes and the error budget (`doc/error_budget.rst`).
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
@@ -49,6 +49,10 @@ The table below gives the second cut on transistors, which is the design in the 
 | power-up with en tied high, lines and z nodes settled (project row) | at most 20 us | 6.2 us | 15.7 us | ss_cold | power_up | schematic | signoff run |
 | z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 3.9 mV | 6.0 mV | ss_cold | en_toggle | schematic | signoff run |
 | 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.038 dB | 0.038 dB | tt | en_toggle | schematic | signoff run |
+| shape against Butterworth at its own fc, 100 kHz to 1 MHz (project row) | at most 1 dB | 0.22 dB | 0.38 dB | ss_cold | ac | schematic | signoff run |
+| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.041 dB | 0.045 dB | ss_cold | model | model against schematic | signoff run |
+| model against transistors at 50 kHz | at most 1 dB | 0.038 dB | 0.047 dB | ff_hot | model | model against schematic | signoff run |
+| model's shape against Butterworth at its own fc (project row) | at most 1 dB | 0.21 dB | 0.36 dB | ss_cold | model | model | signoff run |
 | z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | schematic | signoff run |
 | lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
@@ -63,9 +67,8 @@ The table below gives the second cut on transistors, which is the design in the 
 | output noise, 100 kHz to 1 MHz | at most 150 uVrms | 127.1 uVrms | 157.9 uVrms (not met) | ff_hot | noise | extracted | the same run (noise on SPARSE) |
 | restart offset and gain, 20 us after each enable (project rows) | 60 mV, 0.1 dB | 3.6 mV, 0.090 dB | | | en_toggle | extracted | signoff sim en_toggle on 5340e1c |
 | power-up with en tied high (project row) | at most 20 us | 9.8 us | 17.5 us | ss_cold | power_up | extracted, capacitors under 0.5 fF dropped | signoff sim power_up on d038457 |
-| model against transistors | 0.5 dB, 1 dB at 50 kHz | not built |  |  | model | model | none |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner in the CI run (39.9 us at tt and ss_cold, 23.8 us at ff_hot), and the planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low); in the CI run seven points (four trim codes of the trim bench at ss_cold, and three search points of the conveyor_loop bench at ff_hot and ss_cold) took ngspice's transient operating point after the DC methods failed, and each passed its check (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4, and `make drawn` has not been run to the end.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner in the CI run (39.9 us at tt and ss_cold, 23.8 us at ff_hot). The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (4.9 to 7.7 dB) and ac_shape through the ac bench (5.0 to 7.8 dB), while the model still follows the transistors within 0.14 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low); in the CI run seven points (four trim codes of the trim bench at ss_cold, and three search points of the conveyor_loop bench at ff_hot and ss_cold) took ngspice's transient operating point after the DC methods failed, and each passed its check (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4, and `make drawn` has not been run to the end.
 
 At ff_hot the noise bench splits the output noise by function: 105 uVrms from the gm slices, 77 uVrms from the conveyors, 70 uVrms from the pair-gate followers and their sinks, 5.0 uVrms from the bias-line filters, 4.7 uVrms from the reference diodes, 3.8 uVrms from the bias and 18.7 uVrms from the buffer, with 3.8% of the power in flicker noise. On the extracted cell (capacitors under 0.5 fF dropped, signoff sim noise at ff_hot on d038457, 157.2 uVrms in all) the groups read 110, 81 and 75 uVrms for the slices, conveyors and followers, every kind about 6% above the schematic, and the reference diodes 9.0 uVrms, as the extracted MCS makes about 3.8 times the noise of the schematic's.
 
@@ -91,6 +94,8 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make drawn` | `signoff run` on the filter with the extracted cdta (parallel units merged, `layout/extract.tcl`) in all four positions, which would take about two hours on 8 cores |
 | `make model-sweeps` | the real-number model's magnitude from 20 kHz to 1 MHz on each corner's parameter file in `build/model/` (written by the model bench), with the -3 dB corner, the 25 kHz attenuation and the gain at 250 kHz, 500 kHz and 1 MHz |
 | `make model-step` | the model's response to a 0.5 V input step (overshoot, settling to 1%) and to a 10 kHz burst of 1 Vpp |
+| `make thd-levels`, `make model-dynamic-range` | the thd bench at rising output swings, and the dynamic range from the swing at -40 dBc THD against the noise bench's .noise (`THD_CORNER`, `THD_LEVELS`) |
+| `make plots` | the datasheet's curves in `doc/` from a CI run's folder, the model bench's files and the thd-levels runs |
 
 `SIM_JOBS` sets the number of simulations at a time (8 by default).
 
