@@ -428,15 +428,11 @@ shown against a Butterworth response at each panel's own -3 dB corner.
 
 .. image:: magnitude.png
 
-The transistor curves come from a copy of the ac bench's deck with a sweep
-from 10 kHz to 1 MHz added, run in ngspice outside signoff at each corner
-on commit 9a90aad (codes 8, 15 and 0 picked at 27 C). The model curve is
-the same in all three panels: ``make model-sweeps`` on the design values of
-``tests/cases/model_params_typical.txt``, since the parameter files from
-block runs do not exist yet. Its departure from Butterworth includes the
-difference between its corner (99.1 kHz) and the transistors'. ``make
-plots`` draws the figure again from the model bench's files
-(``build/model/filter_CORNER.txt`` and ``sweep_CORNER.txt``).
+The transistor curves are the model bench's whole-filter response (50 kHz
+and 100 kHz to 1 MHz, ``build/model/filter_CORNER.txt``) in the CI run on
+commit 3b2ef73, at codes 8, 15 and 0 picked at 27 C, and the model curves
+are ``make model-sweeps`` on that run's parameter files. The lower panels
+show each response against a Butterworth response at its own corner.
 
 5.2 Output noise density
 ------------------------
@@ -446,8 +442,8 @@ bench's .noise, trimmed, from 100 kHz to 1 MHz.
 
 .. image:: noise.png
 
-The curves come from signoff sim noise at tt (121.8 uVrms) and at ff_hot
-(149.7 uVrms) on commit 9a90aad.
+The curves come from the noise bench at tt (121.8 uVrms) and at ff_hot
+(149.7 uVrms) in the CI run on commit 3b2ef73.
 
 5.3 THD against output swing
 ----------------------------
@@ -466,8 +462,8 @@ The -3 dB corner at 27 C at each trim code at tt is shown below.
 
 .. image:: trim.png
 
-The curve comes from signoff sim trim at tt on commit 9a90aad, which printed
-the same figures as the CI run (steps of 3.66 to 3.78%).
+The curve comes from the trim bench at tt in the CI run on commit 3b2ef73
+(steps of 3.66 to 3.78%).
 
 5.5 Model sweeps and step response
 ----------------------------------
@@ -501,9 +497,10 @@ ff_hot      35.13       18.42     483.4      80.54     9.87
 ==========  ==========  ========  =========  ========  ==========
 
 The step's overshoot is that of a fourth-order Butterworth high-pass (the
-ideal divider gives 33.5%). Both tables come from the parameter files of
-``signoff sim signoff/jorpass.toml model --schematic`` on commit 4386304,
-with ``make model-sweeps`` and ``make model-step`` run on them.
+ideal divider gives 33.5%). Both tables come from the parameter files that
+the model bench wrote in the CI run on commit 3b2ef73, with ``make
+model-sweeps`` and ``make model-step`` run on them (the same figures as on
+those of ``signoff sim`` on commit 4386304).
 
 6 Trim
 ======

@@ -8,7 +8,8 @@ The noise split comes from transistor runs of the noise bench. The cutoff
 split moves the parameters of the real-number model by the spreads that
 block runs give and reads the corner's change from the model. The runs
 made for this budget used the cdta schematic in all four cells, on commit
-9a90aad. Figures of earlier runs name their own commit.
+9a90aad, and the model ran on the model bench's parameter files (section
+2.1). Figures of other runs name their own commit.
 
 1 Noise
 =======

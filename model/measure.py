@@ -62,11 +62,12 @@ def settled_gain_db(windows, per_period, tolerance_db):
 # Magnitude tables
 # -----------------------------------------------------------------------------
 def read_table(path):
-    """(frequency, gain_db) pairs of a file of `freq_hz gain_db` lines."""
+    """(frequency, gain_db) pairs of a file of `freq_hz gain_db` lines; #
+    starts a comment, as in the model bench's filter_CORNER.txt."""
     table = []
     with open(path) as lines:
         for number, line in enumerate(lines, start=1):
-            fields = line.split()
+            fields = line.split("#")[0].split()
             if not fields:
                 continue
             try:

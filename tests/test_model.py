@@ -380,9 +380,10 @@ def test_shape_refuses():
 
 def test_read_table(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("1.0e5 -3.1\n\n1.0e6 -0.1\n")
+    good.write_text("# freq_hz gain_db\n1.0e5 -3.1\n\n1.0e6 -0.1  # top\n")
     assert measure.read_table(good) == [(1e5, -3.1), (1e6, -0.1)]
-    for text in ("1e5 -3.1\n1e6\n", "1e5 -3.1\n1e6 x\n", "1e6 -3.1\n1e5 -0.1\n", "1e5 nan\n1e6 0\n", ""):
+    for text in ("1e5 -3.1\n1e6\n", "1e5 -3.1\n1e6 x\n", "1e6 -3.1\n1e5 -0.1\n", "1e5 nan\n1e6 0\n", "",
+                 "# only a comment\n"):
         bad = tmp_path / "bad.txt"
         bad.write_text(text)
         with pytest.raises(measure.MeasureError):
