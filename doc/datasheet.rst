@@ -358,6 +358,20 @@ whole filter on the cdta schematic in the same CI run.
      - tt
      - extracted
      - the same run
+   * - model against transistors, 100 kHz to 1 MHz
+     - at most 0.5 dB
+     - 0.087 dB
+     - 0.150 dB
+     - ff_hot
+     - model against extracted
+     - signoff sim model on ffdc303
+   * - model against transistors at 50 kHz
+     - at most 1 dB
+     - 0.062 dB
+     - 0.064 dB
+     - ss_cold
+     - model against extracted
+     - the same run
    * - power-up with en tied high
      - at most 20 us
      - 9.8 us

@@ -156,7 +156,9 @@ otherwise; "not run yet" means what it says.
      - ``tests/test_model.py::test_cell_delay``: 25 ns at every output lifts
        112 kHz by 0.544 dB against the delay-free model. ``model`` bench:
        0.041 to 0.045 dB from 100 kHz to 1 MHz and at most 0.047 dB at 50
-       kHz at tt, ss_cold and ff_hot on the schematic (design notes 7.23).
+       kHz at tt, ss_cold and ff_hot on the schematic in the CI run on
+       3b2ef73 (design notes 7.23), and 0.083 to 0.150 dB and at most 0.064
+       dB with the extracted cdta (signoff sim model on ffdc303).
    * - R13
      - A bias-line filter of 3 Mohm into 5 pF adds more noise at 100 kHz
        than the diode it hides.

@@ -65,6 +65,8 @@ The table below gives the second cut on transistors, which is the design in the 
 | gain at 500 kHz | -1 to +1 dB | +0.27 dB | +0.33 dB | ff_hot | ac | extracted | the same run |
 | attenuation at 25 kHz | at least 42 dB | 49.7 dB | 49.7 dB | tt | ac | extracted | the same run |
 | output noise, 100 kHz to 1 MHz | at most 150 uVrms | 127.1 uVrms | 157.9 uVrms (not met) | ff_hot | noise | extracted | the same run (noise on SPARSE) |
+| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.087 dB | 0.150 dB | ff_hot | model | model against extracted | signoff sim model on ffdc303 |
+| model against transistors at 50 kHz | at most 1 dB | 0.062 dB | 0.064 dB | ss_cold | model | model against extracted | the same run |
 | restart offset and gain, 20 us after each enable (project rows) | 60 mV, 0.1 dB | 3.6 mV, 0.090 dB | | | en_toggle | extracted | signoff sim en_toggle on 5340e1c |
 | power-up with en tied high (project row) | at most 20 us | 9.8 us | 17.5 us | ss_cold | power_up | extracted, capacitors under 0.5 fF dropped | signoff sim power_up on d038457 |
 
