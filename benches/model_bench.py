@@ -4,7 +4,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -107,19 +106,21 @@ def main():
     # Model at the same frequencies, and swept for its own shape
     out = folder / f"model_{stem}.txt"
     run_model(folder, stem, ["--freqs", ",".join(f"{f:.10g}" for f, _ in transistor)], out)
-    passband, at_50k = model_params.compare(transistor, model_params.read_gain(out))
+    model = model_params.read_gain(out)
+    passband, at_50k = model_params.compare(transistor, model)
     sweep = folder / f"model_sweep_{stem}.txt"
     run_model(folder, stem, ["--sweep", "40e3", "1e6", "50"], sweep)
     try:
         shape = measure.shape_db(model_params.read_gain(sweep))
     except measure.MeasureError as error:
         raise BenchError(f"the model's sweep: {error}") from None
-    closed, _ = model_params.compare(
-        transistor, list(zip([f for f, _ in transistor], model_params.divider_gain(params, [f for f, _ in transistor]))))
+    # The same equations in closed form, against the Icarus run
+    frequencies = [f for f, _ in model]
+    closed, _ = model_params.compare(model, list(zip(frequencies, model_params.divider_gain(params, frequencies))))
 
     for name in model_params.NAMES:
         print(f"{name:<7} {params[name]}")
-    print(f"closed_form_error_db = {abs(closed):.4f}")
+    print(f"closed_form_db = {abs(closed):.4f}")
     print(f"passband_error_db = {abs(passband):.4f}")
     print(f"error_50k_db = {abs(at_50k):.4f}")
     print(f"shape_db = {shape:.4f}")

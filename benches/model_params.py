@@ -1,9 +1,13 @@
 # =============================================================================
 # model_params.py : model parameters from the block runs
 # =============================================================================
-import cmath
 import math
+import pathlib
 import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
 
 NAMES = """corner code c0 cp c2 c3 c4 cp2 cp3 cp4
 g1a g1b g2a g2b g3a g3b g4a g4b
@@ -92,26 +96,14 @@ def read_printed(text, names):
 
 
 def read_gain(path):
-    """[(freq_hz, gain_db)] of a two-column file; # starts a comment."""
+    """[(freq_hz, gain_db)] of a two-column file, read as the model's tables
+    are (model/measure.py); # starts a comment."""
     try:
-        text = open(path).read()
+        return measure.read_table(path)
     except OSError as error:
         raise ModelDataError(f"{path}: {error.strerror}") from None
-    points = []
-    for number, line in enumerate(text.split("\n"), 1):
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        try:
-            point = tuple(map(float, words))
-        except ValueError:
-            raise ModelDataError(f"{path}, line {number}: not a number") from None
-        if len(point) != 2 or not all(map(math.isfinite, point)):
-            raise ModelDataError(f"{path}, line {number}: not one frequency and one gain")
-        points.append(point)
-    if not points:
-        raise ModelDataError(f"{path}: no points")
-    return points
+    except measure.MeasureError as error:
+        raise ModelDataError(str(error)) from None
 
 
 def vector(data, name):
