@@ -8,7 +8,7 @@ CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn model-sweeps model-step \
-        thd-levels model-dynamic-range plots check clean
+        thd-levels model-dynamic-range plots check clean nodesets
 
 all: netlists layout
 
@@ -41,14 +41,30 @@ build/layout/cdta_merged.spice: build/layout/cdta.gds layout/extract.tcl
 	    || { tail -20 build/layout/extract.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/extract.log; echo "magic wrote no extracted netlist for cdta"; exit 1; }
 
-# Main benches at the typical corner, without mismatch samples. Every bench
-# runs, and the target fails at the end if a row was missed or a run failed.
+# Start values of the operating point (spice/jorpass_nodesets.inc), from the
+# offsets bench's solutions on the extracted cdta at each corner's supply and
+# 0, 27 and 85 C: the value from the corner's own temperature, and no value
+# where a node moves with temperature (design notes 7.25). Rerun after any
+# change of the cells, the layout or the filter; the file is committed.
+SOLVED := build/nodesets/spec/offsets
+
+nodesets: netlists layout
+	signoff sim signoff/jorpass.toml offsets --corner tt,ss_cold,ff_hot --at temp=0,27,85 --samples 0 \
+	    -j $(SIM_JOBS) --out build/nodesets
+	python3 benches/nodesets.py $(SOLVED)/tt_temp_27.0/operating_point.raw \
+	    $(SOLVED)/ss_cold_temp_0.0/operating_point.raw $(SOLVED)/ff_hot_temp_85.0/operating_point.raw \
+	    --spread $(foreach point,tt_temp_0.0 tt_temp_85.0 ss_cold_temp_27.0 ss_cold_temp_85.0 \
+	                             ff_hot_temp_0.0 ff_hot_temp_27.0,$(SOLVED)/$(point)/operating_point.raw) \
+	    > build/nodesets/jorpass_nodesets.inc
+	mv build/nodesets/jorpass_nodesets.inc spice/jorpass_nodesets.inc
+
+# Main benches at the typical corner, without mismatch samples, on the
+# extracted cdta as CI runs them, side by side. Every bench runs, and the
+# target fails at the end if a row was missed or a run failed.
 TYPICAL := function ac fc noise thd supply buffer_loop conveyor_loop startup
 
-typical: netlists
-	@status=0; for bench in $(TYPICAL); do \
-	    signoff sim signoff/jorpass.toml $$bench --schematic --corner tt --samples 0 --out build/typical/$$bench || status=1; \
-	done; exit $$status
+typical: netlists layout
+	signoff sim signoff/jorpass.toml $(TYPICAL) --corner tt --samples 0 -j $(SIM_JOBS) --out build/typical
 
 # -----------------------------------------------------------------------------
 # Runs outside CI, recorded in the design review and notes

@@ -13,6 +13,7 @@
 
 .include supplies.inc
 .include ../spice/jorpass_core.spice
+.include ../spice/jorpass_nodesets.inc
 
 vvss      vss  0    0
 vsource   src  0    dc {vdd/2} ac 1

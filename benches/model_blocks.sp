@@ -12,6 +12,7 @@
 
 .include supplies.inc
 .include ../spice/jorpass_core.spice
+.include ../spice/jorpass_nodesets.inc
 
 vvss  vss    0  0
 vin   in     0  dc {vdd/2}

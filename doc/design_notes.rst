@@ -632,3 +632,55 @@ trim and settle timer in the bias, drawn cdta).
    on the schematic), with the shape step in benches/shape.inc and its
    tests, and the fault names ac_shape. The passband and attenuation rows
    print at any shape, and ac_shape fails the run where the shape is off.
+
+7.25 Start values for the operating point
+   Newton failed at every operating point of the whole filter, and true gmin
+   stepping took 2500 to 3200 iterations, 46 s at tt alone on the extracted
+   cell (7.17, 7.22). Lone operating points of the offsets deck (code 8)
+   found the cause. With a start value at every named node, set to the
+   solution, Newton still diverged on the schematic; with z1 held by a
+   source it converged in 9 iterations, and with 10 Mohm from each z node to
+   vcm in 7 (100 Mohm: 152), so the DC loop through the z nodes amplifies
+   whatever current a start point gets wrong. On the extracted netlist,
+   start values at its 1300 named nets within 50 mV of the solution gave
+   Newton in 11 to 13 iterations at tt, ss_cold and ff_hot, each from its
+   own corner's values. From another corner's values, another temperature
+   or code 15 it failed: the gates of the unselected slices' PMOS mirrors
+   (pd, qd) and the nets of the conveyors that are off rest on leakage, pd
+   at vdd - 0.41 V at ss_cold and vdd - 0.04 V at ff_hot, and nets such as
+   cell 1's kq move by up to 0.19 V with temperature at one supply, so a
+   start value on the wrong side turns devices on; the trim inverters'
+   outputs follow the code.
+
+   spice/jorpass_nodesets.inc (make nodesets, benches/nodesets.py) now
+   gives start values inside the jorpass subcircuit, from the offsets
+   bench's operating points on the extracted cdta at each corner's supply
+   and 0, 27 and 85 C: the value from the corner's own temperature, chosen
+   by the run's supply, and none for a net that moves by more than 0.15 V
+   with temperature at its supply, nor for the trim inverters' outputs.
+   ngspice spends time proportional to the netlist on each start value in
+   every iteration that holds it (31 of 32 s at tt with 770 of them), so in
+   a gm slice only the nets of its three cascoded diodes get one (da, db,
+   pd, kc, qd): 290 in all. In lone runs with them Newton converged in 21 to
+   39 iterations at tt (0 C code 15, 27 C code 8, 85 C code 0), ss (0 C
+   codes 0 and 8, 27 C code 15, 85 C code 8) and ff (27 C code 0, 85 C codes
+   8 and 15), and an operating point at tt alone takes 14 s against 46 s.
+   At ff and 0 C Newton still fails and true gmin stepping stands in (the
+   fc bench's run at ff_hot, 0 C, two points). The gm_tracking bench places
+   one cell and its loads at its own top level, has no start values, and
+   still takes true gmin stepping at each of its 27 points.
+
+   The cdta schematic now names every net as the drawn cell's labels do
+   (xschem/cdta_draw.py labels each net once; compared device by device
+   with the netlist before: the same 327 devices on the same 219 nets, 170
+   of them renamed from net1 and so on). On the schematic Newton fails even
+   from start values at the solution, and source stepping converges, about
+   50 s a point at tt, so the runs outside CI that use the schematic take
+   longer than before, and make typical now runs its benches side by side
+   on the extracted cell.
+   Tried and not kept: 10 Mohm from each z node to vcm (Newton converged
+   from the solution but not from a cold start, and from start values the
+   extracted cell needs none), and a switch holding each unselected slice's
+   pd at vdd, in a copy of the extracted netlist (the tt values then held at
+   0 and 85 C but not at code 15 or at the other corners; the start values
+   above converge without it).

@@ -6,7 +6,8 @@
 Each pin gets a short stub away from its device. Pins of one net that lie
 close together are joined by Manhattan wires, and a wire is kept only if it
 touches nothing of another net, so every join is an end-to-end contact.
-Rails, bias lines, ports and nets that run far get a label at the stub.
+Rails, bias lines, ports and nets that run far get a label at the stub, and
+every other net one label at its first stub, so that it keeps its name.
 """
 
 # Pin offsets and stub directions of the kit symbols
@@ -158,6 +159,14 @@ def schematic(cell, ports, model):
                         break
             if not placed:
                 labels += [(a, net), (b, net)]
+
+    # Every net carries its name, so that the schematic's nets are named as
+    # the drawn cell's labels name them (operating point start values and
+    # noise groups read the same names on both netlists)
+    named = {net for _, net in labels}
+    for net, ends in stubs.items():
+        if net not in named:
+            labels.append((ends[0], net))
 
     # Text of the schematic
     out = ["v {xschem version=3.4.5 file_version=1.2",
