@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias cdta buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle drawn model-sweeps model-step \
+.PHONY: all netlists layout typical offsets trim-mismatch crossings en-toggle model-sweeps model-step \
         thd-levels model-dynamic-range plots check clean nodesets
 
 all: netlists layout
@@ -70,7 +70,7 @@ typical: netlists layout
 # Runs outside CI, recorded in the design review and notes
 # -----------------------------------------------------------------------------
 # Each run goes on through a missed row and fails at the end. The filter
-# runs use the cdta schematic, except `make drawn`.
+# runs use the cdta schematic.
 RUNS     := build/runs
 SIM_JOBS ?= 8
 BLOCKS   := startup buffer_loop gm_tracking
@@ -102,9 +102,6 @@ en-toggle: netlists
 	signoff sim signoff/jorpass.toml en_toggle --schematic --corner tt,ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(RUNS)/en_toggle
 
 # The whole filter sign-off with the extracted cdta in all four positions
-drawn: netlists layout
-	signoff run signoff/jorpass.toml -j $(SIM_JOBS) --out $(RUNS)/drawn
-
 # Model runs on the corner parameter files of the model bench
 # (build/model/params_CORNER.txt). Both fail when there is none.
 model-sweeps:

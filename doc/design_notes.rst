@@ -684,3 +684,48 @@ trim and settle timer in the bias, drawn cdta).
    pd at vdd, in a copy of the extracted netlist (the tt values then held at
    0 and 85 C but not at code 15 or at the other corners; the start values
    above converge without it).
+
+   The table gives each bench's operating points at one corner (counted
+   from the checks in the runs' logs) and its time on the extracted cell,
+   before (7.20: signoff sim on 90c60c3, tt unless marked, at most four
+   decks at a time) and in the CI run on commit f200652, eight decks at a
+   time, at tt unless marked. That CI run had taken 156 minutes, still in
+   its planted faults, when this was written, past the 120-minute landing
+   limit (signoff/pending, ci_time).
+
+   ============= ============== ============= ================= =============
+   bench         points before  points now    before            CI, f200652
+   ============= ============== ============= ================= =============
+   fc            3 a condition  3 (5 at ss,   7.7 min           2.0 to 2.2 min
+                                ff)                             (6.5 at ff_hot
+                                                                and 0 C)
+   trim          16             17            16.0 min at       13.6 min (14.7
+                                              ss_cold           at ss_cold)
+   ac            6              6             9.9 min           3.1 min
+   noise         3              3             11.1 min at       2.9 min at
+                                              ff_hot            ff_hot
+   thd           5              3             12.3 min          9.5 min
+   function      4              3             12.1 min          14.8 min
+   supply        3              3             7.0 min           3.5 min
+   buffer_loop   3              3             6.8 min           2.1 min
+   conveyor_loop 6              6             10.3 min          4.6 min
+   gm_tracking   27             27            over 30 min,      36.0 min
+                                              stopped
+   startup       0              0             14.7 min          23.6 min
+   en_toggle     0              0             11.7 min          11.6 min
+   power_up      0              0             2.3 min           5.6 min
+   ============= ============== ============= ================= =============
+
+   The transients (startup, function, en_toggle, power_up) gain nothing and
+   run longer with eight at a time; gm_tracking has no start values.
+
+7.26 Restart gain on the extracted cell
+   The en_toggle bench had run on the extracted cell only at tt (0.090 dB
+   on 5340e1c). In the CI run on f200652, the first on the extracted cell
+   at every corner, the 500 kHz gain 20 us after an enable sat 0.108 dB
+   from the first enable's end at tt and 0.270 dB at ss_cold, against 0.1
+   (0.008 dB at ff_hot; 0.038 dB at worst on the schematic), while the
+   offsets read 4.5 to 10.3 mV against 60. The row was not yet in
+   signoff/pending, so that run ended SIGNOFF FAIL on it alone. The cause
+   is not traced yet. The row stands in signoff/pending with these
+   figures. Open.

@@ -12,11 +12,13 @@ benches were written. Cases R12 to R16 come from the second review, after
 the first cut, and the second cut of the cells (design notes, section 7),
 which is the design in the tree, answers most of them. Cases R17 to R21
 come from the third review, of the second cut and its drawn cell; R18 and
-R19 are answered, and R17, R20 and R21 are open. The table below gives
-each finding with its failing case, its severity, the fix and the test or
-run that covers it. A run named here is a bench of ``signoff/jorpass.toml``
-in the CI run (``-D cdta_layout=``, schematic netlists) unless it says
-otherwise; "not run yet" means what it says.
+R19 are answered, R21 in part, and R17 and R20 are open. The table below
+gives each finding with its failing case, its severity, the fix and the
+test or run that covers it. A run named here is a bench of
+``signoff/jorpass.toml`` in a CI run on the schematic netlists (``-D
+cdta_layout=``, up to commit 3b2ef73) unless it names the CI run on
+f200652, the first on the extracted cdta, or another run; "not run yet"
+means what it says.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +219,9 @@ otherwise; "not run yet" means what it says.
        and its xa on p. On the extracted cell (signoff/cdta.toml, CI run)
        the margin reads 47.5 deg at tt, 47.5 at ss_cold and 63.1 at ff_hot,
        against 50.2, 50.3 and 63.3 without them, so the row is met at
-       every corner. ``conveyor_loop`` on the extracted cell read 51.1 deg
-       on n1 at tt on commit 90c60c3; it runs in ``make drawn``, not in CI
-       (signoff/pending, cdta_extracted).
+       every corner. ``conveyor_loop`` runs in CI on the extracted cell
+       since f200652: 51.1 deg on n1 at tt and ss_cold and 65.7 at
+       ff_hot.
    * - R19
      - The trim bench took 16 figures from operating points that nothing
        checked, the search steps of every bench were unchecked, and the
@@ -239,10 +241,16 @@ otherwise; "not run yet" means what it says.
        ``power_up`` ramps the supply with en tied high (project row
        power_up_settle, 20 us): 6.2, 15.7 and 6.0 us at tt, ss_cold and
        ff_hot in the CI run, and 9.8, 17.5 and 6.7 us on the extracted
-       cell (capacitors under 0.5 fF dropped, signoff sim on d038457). The
-       DC methods still fail at some points, where the transient operating
-       point stands in; the CI run's seven are listed in signoff/pending
-       (dc_operating_point).
+       cell (capacitors under 0.5 fF dropped, signoff sim on d038457).
+       Every operating point now starts from ``spice/jorpass_nodesets.inc``
+       (design notes 7.25), and in the CI run on f200652 on the extracted
+       cell no point took the transient operating point; Newton converged
+       at every point of the filter benches but the two of the fc run at
+       ff_hot and 0 C, where true gmin stepping stood in, and the
+       gm_tracking bench, which has no start values, took true gmin
+       stepping at each point (signoff/pending, dc_operating_point).
+       ``tests/test_nodesets.py`` holds the start values' generator to
+       known operating points.
    * - R20
      - The x-output mirrors are not in common centroid, and all seven slice
        columns face the same way, so a gradient adds with one sign over the
@@ -258,13 +266,13 @@ otherwise; "not run yet" means what it says.
      - CI on the extracted cdta; the schematic in the extraction's device
        form, wire loads from the drawn cell's pins, the capacitors centred
        on the extracted netlist.
-     - Not met. CI on the extracted cell would take about two hours, past
-       the landing limit, because every operating point takes true gmin
-       stepping (design notes 7.17 and 7.20), so CI still runs the filter
-       on the cdta schematic. In a CI run on the extracted cell stopped
-       after its fc runs, the trimmed corner error was 0.50 to 4.73%. The
-       device form, the wire loads and the centring are not done
-       (signoff/pending, cdta_extracted).
+     - In part. CI runs the filter on the extracted cdta in all four
+       positions, with no override, since the operating points start from
+       generated start values (design notes 7.25); the CI run on f200652
+       misses the two rows that the drawn cell fails, which stand in
+       signoff/pending (noise, trim_span_high), and took longer than the
+       landing limit (signoff/pending, ci_time). The device form, the wire
+       loads and the centring are not done.
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at
@@ -290,10 +298,8 @@ otherwise; "not run yet" means what it says.
        key and its extracted netlist with parallel units merged
        (``layout/extract.tcl``). The first filter runs on it found the
        schematic's single fingers 10% off the drawn cell (design notes
-       7.11). CI runs the filter with ``-D cdta_layout= -D
-       cdta_extracted=``, because on the extracted cell a whole run would
-       take about two hours (R21), and ``make drawn`` has been run in part
-       (section 2, signoff/pending).
+       7.11). CI runs the filter on the extracted cell since commit
+       f200652 (R21).
    * - B1
      - The planned init line ``optran 0 0 0 100n 10u 0`` skips Newton, gmin
        and source stepping and always takes the transient operating point.
@@ -330,8 +336,9 @@ The runs below are make targets, too long for CI, run on a machine shared
 with other simulations. ``make offsets`` and the block part of ``make
 crossings`` were run on both cuts, but not since the schematic took the drawn
 finger counts (design notes 7.11) and cell 4 two slices (7.14); the fc part
-of ``make crossings`` and ``make trim-mismatch`` on the first cut only;
-``make drawn`` in part, before cell 4 took two slices.
+of ``make crossings`` and ``make trim-mismatch`` on the first cut only.
+``make drawn`` was run in part, before cell 4 took two slices; it is gone,
+as CI runs the filter on the extracted cell since commit f200652.
 Each line names the target that made its figures.
 
 .. list-table::

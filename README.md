@@ -21,58 +21,45 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml -D cdta_layout= -D cdta_extracted=` as CI ran it on commit 3b2ef73, on the schematic netlists, and the model rows from the model bench in the same run. The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. The filter on the extracted cell is not signed off by CI, because every operating point there takes true gmin stepping and a whole run would take about two hours (design notes 7.17, 7.20 and 7.22), and the rows marked extracted name the run that made them. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the same figures with the curves, the trim codes and the error budget (`doc/error_budget.rst`).
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit f200652, the first CI run on the extracted cdta (parallel units merged, every capacitance kept) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from `spice/jorpass_nodesets.inc` (design notes 7.25). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. That run ended SIGNOFF FAIL on one row not then listed, restart_gain on the extracted cell, which now stands in `signoff/pending`; CI has not been run again since. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 2.26 % | 3.51 % | ss_cold temp=0 | fc | schematic | signoff run |
-| -3 dB corner error at mid-scale (stretch) | at most 15 % | 2.26 % | 34.2 % | ff_hot temp=0 | fc | schematic | signoff run |
-| largest trim step, 27 C | at most 4 % | 3.78 % | 3.83 % | ff_hot | trim | schematic | signoff run |
-| smallest trim step, 27 C | at least 0 % | 3.66 % | 3.26 % | ss_cold | trim | schematic | signoff run |
-| lowest corner over the codes, 27 C | at most 100 kHz | 75.9 kHz | 99.3 kHz | ff_hot | trim | schematic | signoff run |
-| highest corner over the codes, 27 C | at least 100 kHz | 131.3 kHz | 101.3 kHz | ss_cold | trim | schematic | signoff run |
-| gain at 500 kHz | -1 to +1 dB | -0.043 dB | -0.043 dB | tt | ac | schematic | signoff run |
-| attenuation at 25 kHz | at least 42 dB | 49.6 dB | 48.6 dB | ff_hot | ac | schematic | signoff run |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 121.8 uVrms | 149.7 uVrms | ff_hot | noise | schematic | signoff run |
-| THD, 300 kHz, 100 mVpp | at most -40 dBc | -50.0 dBc | -45.8 dBc | ss_cold | thd | schematic | signoff run |
-| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -39.7 dBc | -31.2 dBc | ss_cold | thd | schematic | signoff run |
-| supply current | at most 500 uA | 288 uA | 288 uA | tt | supply | schematic | signoff run |
-| carrier gain, 500 kHz, interferer present | -1 to +1 dB | -0.029 dB | -0.029 dB | tt | function | schematic | signoff run |
-| rejection of a 10 kHz interferer | at least 42 dB | 80.8 dB | 79.8 dB | ff_hot | function | schematic | signoff run |
-| buffer phase margin | at least 60 deg | 82.0 deg | 71.9 deg | ff_hot | buffer_loop | schematic | signoff run |
-| worst conveyor phase margin, in place | at least 45 deg | 59.8 deg | 59.8 deg | tt | conveyor_loop | schematic | signoff run |
-| gm R spread, 0 to 85 C, 1, 5 and 7 slices, codes 0, 8, 15 (project row) | at most 1 % | 5.38 % | 5.79 % (not met) | ff_hot | gm_tracking | schematic | signoff run |
-| fc error with mismatch, 10 samples | at most 8 % | 0.09 to 2.78 % |  | sample 1 | fc | schematic | signoff run |
-| trim steps with mismatch, 10 samples | 0 to 4 % | 3.52 to 3.83 % |  | sample 10 (largest) | trim | schematic | signoff run |
-| THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -50.7 to -46.2 dBc |  | sample 10 | thd | schematic | signoff run |
-| bias start-up loaded by the cells, worst of three enables | at most 20 us | 10.9 us | 14.2 us | ff_hot | startup | schematic | signoff run |
-| power-up with en tied high, lines and z nodes settled (project row) | at most 20 us | 6.2 us | 15.7 us | ss_cold | power_up | schematic | signoff run |
-| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 3.9 mV | 6.0 mV | ss_cold | en_toggle | schematic | signoff run |
-| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.038 dB | 0.038 dB | tt | en_toggle | schematic | signoff run |
-| shape against Butterworth at its own fc, 100 kHz to 1 MHz (project row) | at most 1 dB | 0.22 dB | 0.38 dB | ss_cold | ac | schematic | signoff run |
-| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.041 dB | 0.045 dB | ss_cold | model | model against schematic | signoff run |
-| model against transistors at 50 kHz | at most 1 dB | 0.038 dB | 0.047 dB | ff_hot | model | model against schematic | signoff run |
-| model's shape against Butterworth at its own fc (project row) | at most 1 dB | 0.21 dB | 0.36 dB | ss_cold | model | model | signoff run |
-| z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | schematic | signoff run |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.36 % | 4.73 % | ss_cold temp=85 | fc | extracted | signoff run |
+| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.36 % | 31.8 % | ff_hot temp=0 | fc | extracted | signoff run |
+| largest trim step, 27 C | at most 4 % | 3.72 % | 3.80 % | ff_hot | trim | extracted | signoff run |
+| smallest trim step, 27 C | at least 0 % | 3.66 % | 3.22 % | ss_cold | trim | extracted | signoff run |
+| lowest corner over the codes, 27 C | at most 100 kHz | 74.8 kHz | 97.8 kHz | ff_hot | trim | extracted | signoff run |
+| highest corner over the codes, 27 C | at least 100 kHz | 128.8 kHz | 99.49 kHz (not met) | ss_cold | trim | extracted | signoff run |
+| gain at 500 kHz | -1 to +1 dB | +0.27 dB | +0.33 dB | ff_hot | ac | extracted | signoff run |
+| attenuation at 25 kHz | at least 42 dB | 49.7 dB | 49.7 dB | tt | ac | extracted | signoff run |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 127.1 uVrms | 157.9 uVrms (not met) | ff_hot | noise | extracted | signoff run |
+| THD, 300 kHz, 100 mVpp | at most -40 dBc | -46.4 dBc | -44.1 dBc | ss_cold | thd | extracted | signoff run |
+| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -37.8 dBc | -31.2 dBc | ss_cold | thd | extracted | signoff run |
+| supply current | at most 500 uA | 288 uA | 288 uA | tt | supply | extracted | signoff run |
+| carrier gain, 500 kHz, interferer present | -1 to +1 dB | +0.27 dB | +0.34 dB | ff_hot | function | extracted | signoff run |
+| rejection of a 10 kHz interferer | at least 42 dB | 80.9 dB | 80.9 dB | tt | function | extracted | signoff run |
+| buffer phase margin | at least 60 deg | 82.0 deg | 71.9 deg | ff_hot | buffer_loop | extracted | signoff run |
+| worst conveyor phase margin, in place | at least 45 deg | 51.1 deg | 51.1 deg | ss_cold | conveyor_loop | extracted | signoff run |
+| gm R spread, 0 to 85 C, 1, 5 and 7 slices, codes 0, 8, 15 (project row) | at most 1 % | 5.42 % | 5.79 % (not met) | ff_hot | gm_tracking | extracted | signoff run |
+| fc error with mismatch, 10 samples | at most 8 % | 0.25 to 2.75 % |  |  | fc | extracted | signoff run |
+| trim steps with mismatch, 10 samples | 0 to 4 % | 3.43 to 3.83 % |  |  | trim | extracted | signoff run |
+| THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -47.5 to -42.7 dBc |  |  | thd | extracted | signoff run |
+| bias start-up loaded by the cells, worst of three enables | at most 20 us | 13.8 us | 18.6 us | ss_cold | startup | extracted | signoff run |
+| power-up with en tied high, lines and z nodes settled (project row) | at most 20 us | 9.9 us | 17.5 us | ss_cold | power_up | extracted | signoff run |
+| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 7.2 mV | 10.3 mV | ss_cold | en_toggle | extracted | signoff run |
+| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.108 dB (not met) | 0.270 dB (not met) | ss_cold | en_toggle | extracted | signoff run |
+| shape against Butterworth at its own fc, 100 kHz to 1 MHz (project row) | at most 1 dB | 0.46 dB | 0.62 dB | ss_cold | ac | extracted | signoff run |
+| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.087 dB | 0.150 dB | ff_hot | model | model against extracted | signoff run |
+| model against transistors at 50 kHz | at most 1 dB | 0.062 dB | 0.062 dB | tt | model | model against extracted | signoff run |
+| model's shape against Butterworth at its own fc (project row) | at most 1 dB | 0.42 dB | 0.59 dB | ss_cold | model | model | signoff run |
+| z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | extracted | signoff run |
 | lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.35 % | 4.71 % | ss_cold temp=85 | fc | extracted | KLU run on 25313e2, stopped (design notes 7.22) |
-| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.35 % | 31.8 % | ff_hot temp=0 | fc | extracted | the same run |
-| largest trim step, 27 C | at most 4 % | 3.76 % | 3.81 % | ff_hot | trim | extracted | the same run |
-| smallest trim step, 27 C | at least 0 % | 3.64 % | 3.19 % | ss_cold | trim | extracted | the same run |
-| lowest corner over the codes, 27 C | at most 100 kHz | 74.8 kHz | 97.8 kHz | ff_hot | trim | extracted | the same run |
-| highest corner over the codes, 27 C | at least 100 kHz | 128.8 kHz | 99.56 kHz (not met) | ss_cold | trim | extracted | the same run |
-| gain at 500 kHz | -1 to +1 dB | +0.27 dB | +0.33 dB | ff_hot | ac | extracted | the same run |
-| attenuation at 25 kHz | at least 42 dB | 49.7 dB | 49.7 dB | tt | ac | extracted | the same run |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 127.1 uVrms | 157.9 uVrms (not met) | ff_hot | noise | extracted | the same run (noise on SPARSE) |
-| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.087 dB | 0.150 dB | ff_hot | model | model against extracted | signoff sim model on ffdc303 |
-| model against transistors at 50 kHz | at most 1 dB | 0.062 dB | 0.064 dB | ss_cold | model | model against extracted | the same run |
-| restart offset and gain, 20 us after each enable (project rows) | 60 mV, 0.1 dB | 3.6 mV, 0.090 dB | | | en_toggle | extracted | signoff sim en_toggle on 5340e1c |
-| power-up with en tied high (project row) | at most 20 us | 9.8 us | 17.5 us | ss_cold | power_up | extracted, capacitors under 0.5 fF dropped | signoff sim power_up on d038457 |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner in the CI run (39.9 us at tt and ss_cold, 23.8 us at ff_hot). The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (4.9 to 7.7 dB) and ac_shape through the ac bench (5.0 to 7.8 dB), while the model still follows the transistors within 0.14 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low); in the CI run seven points (four trim codes of the trim bench at ss_cold, and three search points of the conveyor_loop bench at ff_hot and ss_cold) took ngspice's transient operating point after the DC methods failed, and each passed its check (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4, and `make drawn` has not been run to the end.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup in the CI run on f200652 (39.9 us at tt and ss_cold; the run at ff_hot had not ended when this was written). The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (5.8 to 8.9 dB) and ac_shape through the ac bench (6.0 to 9.3 dB), while the model still follows the transistors within 0.43 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low). In the CI run no point took ngspice's transient operating point: Newton converged from the start values at every point of the filter benches but the two of the fc run at ff_hot and 0 C, where true gmin stepping stood in, and the gm_tracking and cell_noise benches, which place cells at their own top level without start values, took true gmin stepping (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
 
-At ff_hot the noise bench splits the output noise by function: 105 uVrms from the gm slices, 77 uVrms from the conveyors, 70 uVrms from the pair-gate followers and their sinks, 5.0 uVrms from the bias-line filters, 4.7 uVrms from the reference diodes, 3.8 uVrms from the bias and 18.7 uVrms from the buffer, with 3.8% of the power in flicker noise. On the extracted cell (capacitors under 0.5 fF dropped, signoff sim noise at ff_hot on d038457, 157.2 uVrms in all) the groups read 110, 81 and 75 uVrms for the slices, conveyors and followers, every kind about 6% above the schematic, and the reference diodes 9.0 uVrms, as the extracted MCS makes about 3.8 times the noise of the schematic's.
+At ff_hot on the extracted cdta (CI run on f200652) the noise bench splits the output noise by z node: 57.1 uVrms from z1, 51.8 from z2, 31.4 from z3 and 15.1 from z4, 131.9 uVrms from the four cells in all, 2.6 from the bias, 18.7 from the buffer and 4.3 from the bench, with 3.8% of the power in flicker noise; by function, the gm slices of cells 1 and 2 give 56.7 and 57.4 uVrms, their conveyors 50.0 and 53.4 and their pair-gate followers 38.5 and 39.3 (benches/noise_groups.py, which matches the extracted devices to the schematic's).
 
 ## 2 Using it
 
@@ -82,10 +69,10 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---------|--------------|
-| `make typical` | netlists the cells with xschem and runs the main benches at tt on the schematic, without mismatch samples; it fails at the end if a row is missed |
-| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws and extracts the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter on the cdta schematic, `-D cdta_layout= -D cdta_extracted=`), and prints `signoff/pending` |
+| `make typical` | netlists the cells with xschem, draws and extracts the cdta, and runs the main benches at tt on the extracted cdta side by side, without mismatch samples; it fails at the end if a row is missed |
+| `make check` (or `.ci/run`) | checks the tools, installs the Python test packages, netlists the cells, draws and extracts the cdta, runs the tests and `signoff run` whole on each configuration in `signoff/` (the filter with the extracted cdta in all four positions), and prints `signoff/pending` |
 
-Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`. They run the filter on the cdta schematic, except `make drawn`.
+Runs too long for CI are make targets. Each goes on through a missed row and fails at the end, and its results are recorded in `doc/design_review.rst`. `make offsets`, `make trim-mismatch` and `make crossings` run the filter on the cdta schematic, where Newton fails even from the start values and each operating point takes source stepping, about 50 s at tt (design notes 7.25).
 
 | command | what it does |
 |---------|--------------|
@@ -93,7 +80,7 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make trim-mismatch` | trim bench on 300 mismatch samples at tt, with the mean plus 3 sigma of the largest step held to 3.95% |
 | `make crossings` | start-up, buffer loop and gm tracking at the crossings of the ranges (`benches/crossings.toml`), and the fc bench over vdd 1.7, 1.8, 1.9 V, 0, 27, 85 C and tt, ss, ff |
 | `make en-toggle` | the restart bench at tt, ss_cold and ff_hot |
-| `make drawn` | `signoff run` on the filter with the extracted cdta (parallel units merged, `layout/extract.tcl`) in all four positions, which would take about two hours on 8 cores |
+| `make nodesets` | the offsets bench's operating points on the extracted cdta at each corner's supply and 0, 27 and 85 C, and from them `spice/jorpass_nodesets.inc`, the start values of every operating point (`benches/nodesets.py`); rerun after any change of the cells, the layout or the filter |
 | `make model-sweeps` | the real-number model's magnitude from 20 kHz to 1 MHz on each corner's parameter file in `build/model/` (written by the model bench), with the -3 dB corner, the 25 kHz attenuation and the gain at 250 kHz, 500 kHz and 1 MHz |
 | `make model-step` | the model's response to a 0.5 V input step (overshoot, settling to 1%) and to a 10 kHz burst of 1 Vpp |
 | `make thd-levels`, `make model-dynamic-range` | the thd bench at rising output swings, and the dynamic range from the swing at -40 dBc THD against the noise bench's .noise (`THD_CORNER`, `THD_LEVELS`) |
@@ -108,10 +95,11 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | path | content |
 |------|---------|
 | `xschem/bias.sch`, `cdta.sch`, `buffer.sch` | leaf cells with their symbols |
-| `xschem/cdta_gen.py`, `cdta_draw.py` | write `cdta.sch` from its device table (seven regular slices) and draw it |
+| `xschem/cdta_gen.py`, `cdta_draw.py` | write `cdta.sch` from its device table (seven regular slices) and draw it, each net named as the layout labels it |
 | `xschem/bias_trim_array.py` | writes the trim unit array of `bias.sch` (with tests) |
 | `layout/cdta.tcl` | Magic script that draws the cdta (`make layout`); `layout/extract.tcl` writes its extracted netlist with parallel units merged; `layout/cdta_png.py` renders `doc/cdta_layout.png` |
 | `spice/jorpass.spice`, `spice/jorpass_core.spice` | the filter, hand-written |
+| `spice/jorpass_nodesets.inc` | start values of the operating point, generated by `benches/nodesets.py` (`make nodesets`, with tests) from the offsets bench's solutions on the extracted cdta |
 | `benches/` | ngspice testbenches, one per row group, and their shared includes |
 | `benches/trim_search.inc`, `fc_point.inc`, `set_code.inc` | trim code pick at 27 C from the trim law, the -3 dB corner at one code, and the trim pins set without a reset (with tests) |
 | `benches/point_check.inc`, `op_check.inc` | operating point check after every analysis that yields a figure, from device values, and before a transient (with tests) |
