@@ -21,7 +21,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit f200652, the first CI run on the extracted cdta (parallel units merged, every capacitance kept) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from `spice/jorpass_nodesets.inc` (design notes 7.25). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. That run ended SIGNOFF FAIL on one row not then listed, restart_gain on the extracted cell, which now stands in `signoff/pending`; CI has not been run again since. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit f200652, the first CI run on the extracted cdta (parallel units merged, every capacitance kept) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from `spice/jorpass_nodesets.inc` (design notes 7.25). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. That run (9758 s) ended SIGNOFF FAIL on one row not then listed, restart_gain on the extracted cell, which now stands in `signoff/pending`, and on the planted start-up fault, whose run at ff_hot timed out (section 1 below); CI has not been run again since. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The table below gives the second cut on transistors, which is the design in the 
 | lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup in the CI run on f200652 (39.9 us at tt and ss_cold; the run at ff_hot had not ended when this was written). The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (5.8 to 8.9 dB) and ac_shape through the ac bench (6.0 to 9.3 dB), while the model still follows the transistors within 0.43 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low). In the CI run no point took ngspice's transient operating point: Newton converged from the start values at every point of the filter benches but the two of the fc run at ff_hot and 0 C, where true gmin stepping stood in, and the gm_tracking and cell_noise benches, which place cells at their own top level without start values, took true gmin stepping (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at tt and ss_cold in the CI run on f200652 (39.9 us), but its run at ff_hot passed the startup bench's 30 minutes and gave no value, so signoff did not count the fault caught; the bench now has 45 minutes, not yet rerun. The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (5.8 to 8.9 dB) and ac_shape through the ac bench (6.0 to 9.3 dB), while the model still follows the transistors within 0.43 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low). In the CI run no point took ngspice's transient operating point: Newton converged from the start values at every point of the filter benches but the two of the fc run at ff_hot and 0 C, where true gmin stepping stood in, and the gm_tracking and cell_noise benches, which place cells at their own top level without start values, took true gmin stepping (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
 
 At ff_hot on the extracted cdta (CI run on f200652) the noise bench splits the output noise by z node: 57.1 uVrms from z1, 51.8 from z2, 31.4 from z3 and 15.1 from z4, 131.9 uVrms from the four cells in all, 2.6 from the bias, 18.7 from the buffer and 4.3 from the bench, with 3.8% of the power in flicker noise; by function, the gm slices of cells 1 and 2 give 56.7 and 57.4 uVrms, their conveyors 50.0 and 53.4 and their pair-gate followers 38.5 and 39.3 (benches/noise_groups.py, which matches the extracted devices to the schematic's).
 
