@@ -101,7 +101,6 @@ crossings: netlists
 en-toggle: netlists
 	signoff sim signoff/jorpass.toml en_toggle --schematic --corner tt,ss_cold,ff_hot --samples 0 -j $(SIM_JOBS) --out $(RUNS)/en_toggle
 
-# The whole filter sign-off with the extracted cdta in all four positions
 # Model runs on the corner parameter files of the model bench
 # (build/model/params_CORNER.txt). Both fail when there is none.
 model-sweeps:

@@ -15,7 +15,8 @@ specification), and the run's supply picks it, as it tells those corners
 apart. A node whose solution moves by more than 0.15 V between that point and
 another at the same supply (SPREAD files: the other temperatures that the
 benches visit) gets no start value: the gates of the unselected slices and
-of the conveyors that are off rest on leakage and move by up to 0.7 V, and
+of the conveyors that are off rest on leakage, up to 0.37 V apart from
+one corner to the next and 0.19 V with temperature at one supply, and
 a start value on the wrong side turns their devices on, which the DC loop
 through the z nodes amplifies until Newton diverges. Nor do the outputs of
 the trim inverters, which follow the code.
@@ -24,9 +25,8 @@ Names are relative to the jorpass subcircuit, inside which the lines are
 included, so v(xdut.x1.da1) becomes v(x1.da1); in and out are its ports.
 Only nets of the filter and of its cells get start values: none goes to the
 kit devices' own nodes (x1.x124.x0.rb of a resistor, or those with '#'), nor
-to unnamed nets (net12 and so on: those of the bias are the trim units'
-stacks, which follow their named neighbours, and those of the cdta
-schematic are nets that the extracted cell names after its layout labels).
+to unnamed nets (net12 and so on, the bias's trim unit stacks, which follow
+their named neighbours).
 In a gm slice only the nets of its three cascoded diodes get one (da, db,
 and pd with kc and qd), which Newton cannot find from 0 V; the slice's other
 nets follow them. ngspice spends time proportional to the netlist in every
