@@ -15,7 +15,7 @@ specification), and the run's supply picks it, as it tells those corners
 apart. A node whose solution moves by more than 0.15 V between that point and
 another at the same supply (SPREAD files: the other temperatures that the
 benches visit) gets no start value: the gates of the unselected slices and
-of the conveyors that are off rest on leakage, up to 0.37 V apart from
+of the conveyors that are off rest on leakage, up to 0.3 V apart from
 one corner to the next and 0.19 V with temperature at one supply, and
 a start value on the wrong side turns their devices on, which the DC loop
 through the z nodes amplifies until Newton diverges. Nor do the outputs of
