@@ -728,6 +728,56 @@ trim and settle timer in the bias, drawn cdta).
    from the first enable's end at tt and 0.270 dB at ss_cold, against 0.1
    (0.008 dB at ff_hot; 0.038 dB at worst on the schematic), while the
    offsets read 4.5 to 10.3 mV against 60. The row was not yet in
-   signoff/pending, so that run ended SIGNOFF FAIL on it alone. The cause
-   is not traced yet. The row stands in signoff/pending with these
-   figures. Open.
+   signoff/pending, so that run ended SIGNOFF FAIL on it alone.
+   A run of the en_toggle deck at tt on the tree of 7.27, its waveforms
+   read in windows of 10 us every 5 us by the bench's own gain measure,
+   shows where the miss lies. After the first enable, which follows the
+   supply ramp, the carrier gain is still rising: 0.235 dB below its value
+   at the end of the enable 10 us after the edge, 0.109 dB at 20 us (the
+   figure), 0.045 dB at 25 us and under 0.01 dB from 30 us on. After the
+   second enable it overshoots by 0.058 dB at 10 us and 0.015 dB at 20 us.
+   The reference current is flat from the first window on, so the slow
+   part lies in the cells or their filtered lines after power-up, below the
+   5% band that the startup bench judges. The row stands in
+   signoff/pending. Open.
+
+7.27 Run time on the extracted cell, second cut
+   The CI run on f200652 took 9758 s, and the landing run of the same
+   commit passed 7200 s (7.25). Per run the time went to three things. An
+   fc point's AC sweep of 1300 frequencies cost about 29 s at tt against
+   8 to 28 s for its operating point, so a trim run of 17 points took 14
+   minutes. The start values cost time in every Newton iteration in
+   proportion to the matrix's entries, and the 5158 extracted capacitors
+   add entries. The transients ran on SPARSE at about 24 ms an iteration.
+
+   Three changes were made. The fc point now sweeps 100 frequencies a
+   decade and takes the root of the parabola through the bracketing points
+   and the next one in log frequency. On a fourth-order Butterworth
+   high-pass that errs by at most 1.1e-6 of fc, against 2.7e-6 for the
+   straight line on the old sweep, and tests/test_trim_search.py now holds
+   the picked fc to 1e-5 of the known answer. layout/extract.tcl drops the
+   capacitors under 0.1 fF (2770 of 5158, 1.1% of the 11.79 pF). Over the
+   16 codes at tt (an operating point and a 131-point AC sweep each, five
+   decks at a time) that took 394 s with every capacitor and 227 s without
+   those, and the gain at 100 kHz moved by at most 0.009 dB. The three
+   decks that start from uic with no operating point (startup, en_toggle,
+   power_up) take KLU. 30 us of the startup deck at tt ran in 115 s against
+   402 s on SPARSE, with the reference and tail currents equal to 6 digits.
+   Decks with an operating point stay on SPARSE (7.22).
+
+   The table compares single runs at tt (signoff sim on this tree, up to
+   seven decks at a time) with the CI run on f200652 (eight at a time).
+
+   ============= =============== ============== ===============================
+   bench         CI, f200652     now            figure, CI and now
+   ============= =============== ============== ===============================
+   trim          13.6 min        3.8 min        fc_highest_khz 128.82, 128.89
+   thd           9.5 min         5.2 min        thd_100mvpp_dbc -46.45, -46.43
+   startup       23.6 min        5.4 min        settle_us 13.78, 13.70
+   en_toggle     11.6 min        2.9 min        gain_shift_db 0.108, 0.109
+   ============= =============== ============== ===============================
+
+   The 16 trim codes moved up by 0.045 to 0.056%, from the dropped
+   capacitors. A THD run of 10 tone periods in place of 20 took 3.0
+   minutes against 5.2 and read -46.51 dBc against -46.43, so the tone is
+   not yet settled at 10 periods and the bench keeps 20.

@@ -53,7 +53,7 @@ def test_table_pick_at_run_temperature(tmp_path):
     status, found, _, analyses = run_case(tmp_path)
     assert status == 0
     assert found["pick"] == 8
-    assert found["fc_pick_27"] == pytest.approx(100.567e3, rel=1e-3)
+    assert found["fc_pick_27"] == pytest.approx(100.567e3, rel=1e-5)
     assert found["run_temp"] == pytest.approx(85, abs=1e-6)
     assert found["code_left"] == pytest.approx(8, abs=1e-6)
     assert found["temp_left"] == pytest.approx(85, abs=1e-6)
@@ -74,7 +74,7 @@ def test_pick_off_the_law(tmp_path, scale, power, pick, analyses):
     status, found, _, counted = run_case(tmp_path, corner_lines(corners))
     assert status == 0
     assert found["pick"] == pick
-    assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-3)
+    assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-5)
     assert found["code_left"] == pytest.approx(pick, abs=1e-6)
     assert found["temp_left"] == pytest.approx(85, abs=1e-6)
     assert counted == analyses + 1
@@ -93,7 +93,7 @@ def test_pick_at_the_ends(tmp_path, code, fc_at_code, pick):
     status, found, _, counted = run_case(tmp_path, corner_lines(corners))
     assert status == 0
     assert found["pick"] == pick
-    assert found["fc_pick_27"] == pytest.approx(fc_at_code, rel=1e-3)
+    assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-5)
     assert found["code_left"] == pytest.approx(pick, abs=1e-6)
     assert counted == 3 + 1
 
@@ -111,7 +111,7 @@ def test_aim_beyond_the_range_takes_the_end_code(tmp_path, corners, pick, messag
     assert status == 0
     assert message in output
     assert found["pick"] == pick
-    assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-3)
+    assert found["fc_pick_27"] == pytest.approx(fc[pick], rel=1e-5)
     assert found["code_left"] == pytest.approx(pick, abs=1e-6)
 
 
