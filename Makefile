@@ -58,6 +58,36 @@ nodesets: netlists layout
 	    > build/nodesets/jorpass_nodesets.inc
 	mv build/nodesets/jorpass_nodesets.inc spice/jorpass_nodesets.inc
 
+# Start values of the two benches that place the cells at their own top level
+# (spice/gm_tracking_nodesets.inc, spice/cell_noise_nodesets.inc), from the
+# operating points that their runs write. gm_tracking gets the solution of
+# each of its 27 points, which its parameters slices, code and point_temp
+# pick, since the nets of its selected slices move by up to 0.28 V between
+# them. cell_noise is solved at each corner's supply and 0, 27 and 85 C, and
+# its value files are also passed as spread files, which compare equal to
+# themselves. Rerun whenever make nodesets is rerun.
+GM_SOLVED    := build/bench_nodesets/gm_tracking/spec/gm_tracking
+NOISE_SOLVED := build/bench_nodesets/cell_noise/spec/cell_noise
+GM_POINTS    := $(foreach slices,7 5 1,$(foreach code,0 8 15,$(foreach temp,0 27 85, \
+                    --point 'slices == $(slices) && code == $(code) && point_temp == $(temp)' \
+                    $(foreach corner,tt ss_cold ff_hot,$(GM_SOLVED)/$(corner)/op_$(slices)_$(code)_$(temp).raw))))
+
+.PHONY: bench-nodesets
+bench-nodesets: netlists layout
+	signoff sim signoff/jorpass.toml gm_tracking --corner tt,ss_cold,ff_hot --samples 0 \
+	    -j $(SIM_JOBS) --out build/bench_nodesets/gm_tracking
+	python3 benches/nodesets.py $(GM_POINTS) \
+	    --bench gm_tracking --prefix '' --cells xcell,xload2,xload3,xload4 --blocks xbias \
+	    > build/bench_nodesets/gm_tracking_nodesets.inc
+	signoff sim signoff/jorpass.toml cell_noise --corner tt,ss_cold,ff_hot --at temp=0,27,85 --samples 0 \
+	    -j $(SIM_JOBS) --out build/bench_nodesets/cell_noise
+	python3 benches/nodesets.py $(NOISE_SOLVED)/tt_temp_27.0/operating_point.raw \
+	    $(NOISE_SOLVED)/ss_cold_temp_0.0/operating_point.raw $(NOISE_SOLVED)/ff_hot_temp_85.0/operating_point.raw \
+	    --spread $(NOISE_SOLVED)/*/operating_point.raw \
+	    --bench cell_noise --prefix '' --cells xcell,xnext --blocks xbias,xbload \
+	    > build/bench_nodesets/cell_noise_nodesets.inc
+	mv build/bench_nodesets/gm_tracking_nodesets.inc build/bench_nodesets/cell_noise_nodesets.inc spice/
+
 # Main benches at the typical corner, without mismatch samples, on the
 # extracted cdta as CI runs them, side by side. Every bench runs, and the
 # target fails at the end if a row was missed or a run failed.

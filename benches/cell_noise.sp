@@ -6,9 +6,14 @@
 * back into n, z on 16.6 pF, xa into the biased p input of a second cell. The
 * noise voltage at z is divided by the z transimpedance, taken from an AC
 * test current, so the figure is the current entering z from the n conveyor
-* and the xb output.
+* and the xb output. The operating point starts from spice/
+* cell_noise_nodesets.inc (make bench-nodesets), and the first one is written
+* to operating_point.raw in the run folder, from which those start values are
+* written. keepopinfo renumbers the noise plots, so the spectrum is read from
+* the current plot.
 
 .include supplies.inc
+.include ../spice/cell_noise_nodesets.inc
 vvss    vss   0    0
 vout    out   0    0
 xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
@@ -33,17 +38,23 @@ let freqs[0] = 100e3
 let freqs[1] = 1e6
 let z_pa  = vector(2)
 let step  = 0
+option keepopinfo
+set filetype = ascii
 while step lt 2
   let f_now = freqs[step]
   alter @itest[acmag] = 1
   ac lin 1 $&f_now $&f_now
   let z_ohm = abs(v(z))
+  if step = 0
+    setplot op1
+    write operating_point.raw
+  end
   alter @itest[acmag] = 0
   noise v(z) vquiet lin 1 $&f_now $&f_now
-  setplot noise1
   let vn = onoise_spectrum
+  set noise_plot = $curplot
   setplot const
-  let z_pa[step] = 1e12 * noise1.vn / ac1.z_ohm
+  let z_pa[step] = 1e12 * {$noise_plot}.vn / ac1.z_ohm
   destroy all
   let step = step + 1
 end

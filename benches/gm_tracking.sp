@@ -10,8 +10,18 @@
 * and the worst is printed. One AC analysis gives both: the kit's resistor
 * has no voltage coefficient, so its AC drive reads the same R as its DC
 * voltage, and an op of its own would double the operating points.
+* Each point starts from its own solution (spice/gm_tracking_nodesets.inc,
+* make bench-nodesets), picked by the parameters slices, code and point_temp.
+* They are set by alterparam and reset before each analysis, and the slice
+* pins are altered after the reset, which reads the netlist again; code sets
+* the trim pins through supplies.inc. Each point writes its operating point
+* to op_SLICES_CODE_TEMP.raw in the run folder, from which the start values
+* are written.
 
 .include supplies.inc
+.param slices     = 7
+.param point_temp = 27
+.include ../spice/gm_tracking_nodesets.inc
 vvss    vss   0    0
 xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
 +       icdn1 icdp2 icdp3 icdp4 ibuf settle bias
@@ -74,24 +84,29 @@ let r_values  = vector(27)
 let gm_nom    = vector(9)
 let case      = 0
 let slice     = 0
+set filetype = ascii
 while slice lt 3
-  alter @vs1[dc] = s1_of[slice] * supply
-  alter @vs2[dc] = s2_of[slice] * supply
-  alter @vs4[dc] = s4_of[slice] * supply
+  let count_now = count[slice]
   let code_index = 0
   while code_index lt 3
     let code_now = codes[code_index]
-    alter @vtrim0[dc] = (code_now - 2 * floor(code_now / 2)) * supply
-    alter @vtrim1[dc] = (floor(code_now / 2) - 2 * floor(code_now / 4)) * supply
-    alter @vtrim2[dc] = (floor(code_now / 4) - 2 * floor(code_now / 8)) * supply
-    alter @vtrim3[dc] = floor(code_now / 8) * supply
     let step = 0
     while step lt 3
       let t_now = temps[step]
+      alterparam slices = $&count_now
+      alterparam code = $&code_now
+      alterparam point_temp = $&t_now
+      reset
+      alter @vs1[dc] = s1_of[slice] * supply
+      alter @vs2[dc] = s2_of[slice] * supply
+      alter @vs4[dc] = s4_of[slice] * supply
+      option keepopinfo
       option temp=$&t_now
       ac lin 1 1k 1k
       let gm_now = abs(i(vxa))
       let r_now  = real(v(rtop))
+      setplot op1
+      write op_{$&count_now}_{$&code_now}_{$&t_now}.raw
       setplot const
       let entry = 3 * case + step
       let gm_values[entry] = ac1.gm_now

@@ -719,7 +719,8 @@ trim and settle timer in the bias, drawn cdta).
    ============= ============== ============= ================= =============
 
    The transients (startup, function, en_toggle, power_up) gain nothing and
-   run longer with eight at a time; gm_tracking has no start values.
+   run longer with eight at a time; gm_tracking has no start values
+   (it has since 7.27).
 
 7.26 Restart gain on the extracted cell
    The en_toggle bench had run on the extracted cell only at tt (0.090 dB
@@ -736,10 +737,15 @@ trim and settle timer in the bias, drawn cdta).
    at the end of the enable 10 us after the edge, 0.109 dB at 20 us (the
    figure), 0.045 dB at 25 us and under 0.01 dB from 30 us on. After the
    second enable it overshoots by 0.058 dB at 10 us and 0.015 dB at 20 us.
-   The reference current is flat from the first window on, so the slow
-   part lies in the cells or their filtered lines after power-up, below the
-   5% band that the startup bench judges. The row stands in
-   signoff/pending. Open.
+   The reference current is flat from the first window on. The same deck
+   run without the carrier, every node saved, names the nets still moving
+   between 40 and 65 us (20 and 45 us after the first enable): cell 1's kq
+   (0.83 to 0.58 V), the conveyors' vcp in cells 1 and 2 (0.98 to 0.87 V),
+   the cascoded PMOS diodes qa, qb and qd of the selected slices in cells 1
+   and 2 (1.44 to 1.35 V) and the mirror nets ma of cells 3 and 4 (0.14 to
+   0.04 V). They sit below the 5% band of the bias lines that the startup
+   bench judges, and the z node hold has already let go. Not yet fixed; the
+   row stands in signoff/pending. Open.
 
 7.27 Run time on the extracted cell, second cut
    The CI run on f200652 took 9758 s, and the landing run of the same
@@ -764,6 +770,25 @@ trim and settle timer in the bias, drawn cdta).
    power_up) take KLU. 30 us of the startup deck at tt ran in 115 s against
    402 s on SPARSE, with the reference and tail currents equal to 6 digits.
    Decks with an operating point stay on SPARSE (7.22).
+
+   The gm_tracking and cell_noise benches place the cells at their own top
+   level and had no start values, so each point took true gmin stepping.
+   benches/nodesets.py now also writes start values for such a bench (make
+   bench-nodesets), from the operating points that the bench writes.
+   cell_noise gets one value a supply, as the filter does (183 nets, none
+   for the 17 that move with temperature). For gm_tracking that rule drops
+   159 nets, among them the selected slices' diode nets and the iota lines,
+   which move by 0.17 to 0.28 V with code and temperature, and Newton then
+   failed even at the point the values came from. Each of its 27 points
+   therefore starts from its own solution, chosen by the parameters slices,
+   code and point_temp, which the bench sets with alterparam and a reset
+   before each analysis. Every point of both benches then converged by
+   Newton in 17 to 31 iterations at tt, ss_cold and ff_hot (cell_noise at
+   ff_hot and 0 C, which no row uses, still takes true gmin stepping). A
+   gm_tracking run took 137 to 155 s against 551 to 823 s, three decks at a
+   time, and its spread moved by at most 0.0008 percentage points (4.89652
+   against 4.89735% at ss_cold); cell_noise at tt took 12 s against 75 s
+   with z_100k_pa unchanged to 7 digits.
 
    The table compares single runs at tt (signoff sim on this tree, up to
    seven decks at a time) with the CI run on f200652 (eight at a time).
