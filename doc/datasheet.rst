@@ -95,8 +95,8 @@ The figures below come from ``signoff run signoff/jorpass.toml -D
 cdta_layout= -D cdta_extracted=`` as CI ran it on commit 3b2ef73 (the cdta
 schematic in all four cells), unless the run column names another. CI has
 run the filter on the extracted cdta since commit f200652; the README's
-results table gives that run's figures, and this datasheet, its curves and
-its budget have not been redrawn from it. The tt
+results table gives the figures of such a run (commit 157be12), and this
+datasheet, its curves and its budget have not been redrawn from it. The tt
 column gives the typical corner, and for the fc rows the worse of 0 and
 85 C at it. The worst column is the worst of tt, ss_cold and ff_hot, with
 its corner. The CI run's table gives those two columns only, so the third

@@ -806,3 +806,30 @@ trim and settle timer in the bias, drawn cdta).
    capacitors. A THD run of 10 tone periods in place of 20 took 3.0
    minutes against 5.2 and read -46.51 dBc against -46.43, so the tone is
    not yet settled at 10 periods and the bench keeps 20.
+
+   .ci/run on a clean clone of 157be12 (empty HOME, 8 cores) then passed in
+   2851 s against 9758 s on f200652: tests, layout and signoff/cdta.toml
+   in about 6 minutes, the filter's spec check in 1914 s against 6592 s and
+   its planted faults in 552 s against 2789 s, each of the three caught at
+   every corner. The spec check's runs took 15040 s in all against 46225
+   s. The table gives the longest run of each bench in both CI runs, eight
+   at a time.
+
+   ============= =============== ===============
+   bench         CI, f200652     CI, 157be12
+   ============= =============== ===============
+   trim          23.0 min        7.4 min
+   thd           15.1 min        5.8 min
+   function      15.6 min        8.3 min
+   startup       23.6 min        6.3 min
+   gm_tracking   36.0 min        1.9 min
+   en_toggle     11.6 min        2.6 min
+   power_up      19.3 min        1.9 min
+   fc            7.0 min         4.4 min
+   ac            5.0 min         2.9 min
+   ============= =============== ===============
+
+   The longest runs are now function and trim. The figures moved little
+   between the two CI runs, for example the noise at ff_hot from 157.92 to
+   157.68 uVrms, the highest trim corner at ss_cold from 99.49 to 99.54 kHz
+   and the worst conveyor margin from 51.09 to 51.34 deg.

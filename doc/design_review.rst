@@ -242,13 +242,12 @@ means what it says.
        power_up_settle, 20 us): 6.2, 15.7 and 6.0 us at tt, ss_cold and
        ff_hot in the CI run, and 9.8, 17.5 and 6.7 us on the extracted
        cell (capacitors under 0.5 fF dropped, signoff sim on d038457).
-       Every operating point now starts from ``spice/jorpass_nodesets.inc``
-       (design notes 7.25), and in the CI run on f200652 on the extracted
-       cell no point took the transient operating point; Newton converged
-       at every point of the filter benches but the two of the fc run at
-       ff_hot and 0 C, where true gmin stepping stood in, and the
-       gm_tracking bench, which has no start values, took true gmin
-       stepping at each point (signoff/pending, dc_operating_point).
+       Every operating point now starts from generated start values
+       (``spice/*_nodesets.inc``, design notes 7.25 and 7.27), and in the
+       CI run on 157be12 on the extracted cell no point took the transient
+       operating point; Newton converged at every point but the two of the
+       fc run at ff_hot and 0 C, where true gmin stepping stood in
+       (signoff/pending, dc_operating_point).
        ``tests/test_nodesets.py`` holds the start values' generator to
        known operating points.
    * - R20
@@ -268,11 +267,11 @@ means what it says.
        on the extracted netlist.
      - In part. CI runs the filter on the extracted cdta in all four
        positions, with no override, since the operating points start from
-       generated start values (design notes 7.25); the CI run on f200652
+       generated start values (design notes 7.25); the CI run on 157be12
        misses the two rows that the drawn cell fails, which stand in
-       signoff/pending (noise, trim_span_high), and took longer than the
-       landing limit (signoff/pending, ci_time). The device form, the wire
-       loads and the centring are not done.
+       signoff/pending (noise, trim_span_high), and took 2851 s (design
+       notes 7.27). The device form, the wire loads and the centring are
+       not done.
    * - A1
      - NMOS mirrors of L = 20 um in the signal path put poles near 2 MHz in
        every loop of the filter. The response then peaks by about 1.5 dB at

@@ -21,45 +21,45 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit f200652, the first CI run on the extracted cdta (parallel units merged, every capacitance kept) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from `spice/jorpass_nodesets.inc` (design notes 7.25). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run. That run (9758 s) ended SIGNOFF FAIL on one row not then listed, restart_gain on the extracted cell, which now stands in `signoff/pending`, and on the planted start-up fault, whose run at ff_hot timed out (section 1 below); CI has not been run again since. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit 157be12 (2851 s on 8 cores) on the extracted cdta (parallel units merged, capacitors under 0.1 fF dropped) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from generated start values (`spice/*_nodesets.inc`, design notes 7.25 and 7.27). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run, which ended SIGNOFF PASS for the cdta and SIGNOFF OPEN for the filter, every failed row being in `signoff/pending`. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.36 % | 4.73 % | ss_cold temp=85 | fc | extracted | signoff run |
-| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.36 % | 31.8 % | ff_hot temp=0 | fc | extracted | signoff run |
+| -3 dB corner error, trimmed at 27 C, 0 to 85 C | at most 8 % | 1.31 % | 4.68 % | ss_cold temp=85 | fc | extracted | signoff run |
+| -3 dB corner error at mid-scale (stretch) | at most 15 % | 1.31 % | 31.9 % | ff_hot temp=0 | fc | extracted | signoff run |
 | largest trim step, 27 C | at most 4 % | 3.72 % | 3.80 % | ff_hot | trim | extracted | signoff run |
 | smallest trim step, 27 C | at least 0 % | 3.66 % | 3.22 % | ss_cold | trim | extracted | signoff run |
 | lowest corner over the codes, 27 C | at most 100 kHz | 74.8 kHz | 97.8 kHz | ff_hot | trim | extracted | signoff run |
-| highest corner over the codes, 27 C | at least 100 kHz | 128.8 kHz | 99.49 kHz (not met) | ss_cold | trim | extracted | signoff run |
-| gain at 500 kHz | -1 to +1 dB | +0.27 dB | +0.33 dB | ff_hot | ac | extracted | signoff run |
+| highest corner over the codes, 27 C | at least 100 kHz | 128.9 kHz | 99.54 kHz (not met) | ss_cold | trim | extracted | signoff run |
+| gain at 500 kHz | -1 to +1 dB | +0.26 dB | +0.32 dB | ff_hot | ac | extracted | signoff run |
 | attenuation at 25 kHz | at least 42 dB | 49.7 dB | 49.7 dB | tt | ac | extracted | signoff run |
-| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 127.1 uVrms | 157.9 uVrms (not met) | ff_hot | noise | extracted | signoff run |
+| output noise, 100 kHz to 1 MHz | at most 150 uVrms | 126.9 uVrms | 157.7 uVrms (not met) | ff_hot | noise | extracted | signoff run |
 | THD, 300 kHz, 100 mVpp | at most -40 dBc | -46.4 dBc | -44.1 dBc | ss_cold | thd | extracted | signoff run |
-| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -37.8 dBc | -31.2 dBc | ss_cold | thd | extracted | signoff run |
+| THD, 300 kHz, 200 mVpp (stretch) | at most -40 dBc | -37.7 dBc | -31.2 dBc | ss_cold | thd | extracted | signoff run |
 | supply current | at most 500 uA | 288 uA | 288 uA | tt | supply | extracted | signoff run |
-| carrier gain, 500 kHz, interferer present | -1 to +1 dB | +0.27 dB | +0.34 dB | ff_hot | function | extracted | signoff run |
+| carrier gain, 500 kHz, interferer present | -1 to +1 dB | +0.26 dB | +0.33 dB | ff_hot | function | extracted | signoff run |
 | rejection of a 10 kHz interferer | at least 42 dB | 80.9 dB | 80.9 dB | tt | function | extracted | signoff run |
 | buffer phase margin | at least 60 deg | 82.0 deg | 71.9 deg | ff_hot | buffer_loop | extracted | signoff run |
-| worst conveyor phase margin, in place | at least 45 deg | 51.1 deg | 51.1 deg | ss_cold | conveyor_loop | extracted | signoff run |
+| worst conveyor phase margin, in place | at least 45 deg | 51.3 deg | 51.3 deg | tt | conveyor_loop | extracted | signoff run |
 | gm R spread, 0 to 85 C, 1, 5 and 7 slices, codes 0, 8, 15 (project row) | at most 1 % | 5.42 % | 5.79 % (not met) | ff_hot | gm_tracking | extracted | signoff run |
-| fc error with mismatch, 10 samples | at most 8 % | 0.25 to 2.75 % |  |  | fc | extracted | signoff run |
+| fc error with mismatch, 10 samples | at most 8 % | 0.20 to 2.79 % |  |  | fc | extracted | signoff run |
 | trim steps with mismatch, 10 samples | 0 to 4 % | 3.43 to 3.83 % |  |  | trim | extracted | signoff run |
 | THD at 100 mVpp with mismatch, 10 samples | at most -40 dBc | -47.5 to -42.7 dBc |  |  | thd | extracted | signoff run |
-| bias start-up loaded by the cells, worst of three enables | at most 20 us | 13.8 us | 18.6 us | ss_cold | startup | extracted | signoff run |
+| bias start-up loaded by the cells, worst of three enables | at most 20 us | 13.7 us | 18.6 us | ss_cold | startup | extracted | signoff run |
 | power-up with en tied high, lines and z nodes settled (project row) | at most 20 us | 9.9 us | 17.5 us | ss_cold | power_up | extracted | signoff run |
-| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 7.2 mV | 10.3 mV | ss_cold | en_toggle | extracted | signoff run |
-| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.108 dB (not met) | 0.270 dB (not met) | ss_cold | en_toggle | extracted | signoff run |
-| shape against Butterworth at its own fc, 100 kHz to 1 MHz (project row) | at most 1 dB | 0.46 dB | 0.62 dB | ss_cold | ac | extracted | signoff run |
-| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.087 dB | 0.150 dB | ff_hot | model | model against extracted | signoff run |
-| model against transistors at 50 kHz | at most 1 dB | 0.062 dB | 0.062 dB | tt | model | model against extracted | signoff run |
-| model's shape against Butterworth at its own fc (project row) | at most 1 dB | 0.42 dB | 0.59 dB | ss_cold | model | model | signoff run |
+| z1 to z4 and out from vcm, 20 us after each enable (project row) | at most 60 mV | 7.2 mV | 10.4 mV | ss_cold | en_toggle | extracted | signoff run |
+| 500 kHz gain shift, 20 us after each enable (project row) | at most 0.1 dB | 0.109 dB (not met) | 0.264 dB (not met) | ss_cold | en_toggle | extracted | signoff run |
+| shape against Butterworth at its own fc, 100 kHz to 1 MHz (project row) | at most 1 dB | 0.45 dB | 0.61 dB | ss_cold | ac | extracted | signoff run |
+| model against transistors, 100 kHz to 1 MHz | at most 0.5 dB | 0.087 dB | 0.149 dB | ff_hot | model | model against extracted | signoff run |
+| model against transistors at 50 kHz | at most 1 dB | 0.063 dB | 0.063 dB | tt | model | model against extracted | signoff run |
+| model's shape against Butterworth at its own fc (project row) | at most 1 dB | 0.42 dB | 0.58 dB | ss_cold | model | model | signoff run |
 | z noise of one loaded cell at 100 kHz (stretch) | at most 2.4 pA/rtHz | 2.40 | 2.80 | ff_hot | cell_noise | extracted | signoff run |
 | lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
 
-The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at tt and ss_cold in the CI run on f200652 (39.9 us), but its run at ff_hot passed the startup bench's 30 minutes and gave no value, so signoff did not count the fault caught; the bench now has 45 minutes, not yet rerun. The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (5.8 to 8.9 dB) and ac_shape through the ac bench (6.0 to 9.3 dB), while the model still follows the transistors within 0.43 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low). In the CI run no point took ngspice's transient operating point: Newton converged from the start values at every point of the filter benches but the two of the fc run at ff_hot and 0 C, where true gmin stepping stood in, and the gm_tracking and cell_noise benches, which place cells at their own top level without start values, took true gmin stepping (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
+The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner in the CI run on 157be12 (26.0 to 39.9 us). The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (5.8 to 8.9 dB) and ac_shape through the ac bench (6.0 to 9.3 dB), while the model still follows the transistors within 0.43 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low). In the CI run no point took ngspice's transient operating point, and Newton converged from the start values at every point but the two of the fc run at ff_hot and 0 C, where true gmin stepping stood in (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
 
-At ff_hot on the extracted cdta (CI run on f200652) the noise bench splits the output noise by z node: 57.1 uVrms from z1, 51.8 from z2, 31.4 from z3 and 15.1 from z4, 131.9 uVrms from the four cells in all, 2.6 from the bias, 18.7 from the buffer and 4.3 from the bench, with 3.8% of the power in flicker noise; by function, the gm slices of cells 1 and 2 give 56.7 and 57.4 uVrms, their conveyors 50.0 and 53.4 and their pair-gate followers 38.5 and 39.3 (benches/noise_groups.py, which matches the extracted devices to the schematic's).
+At ff_hot on the extracted cdta (CI run on 157be12) the noise bench splits the output noise by z node: 57.0 uVrms from z1, 51.8 from z2, 31.4 from z3 and 15.1 from z4, 131.7 uVrms from the four cells in all, 2.6 from the bias, 18.7 from the buffer and 4.3 from the bench, with 3.8% of the power in flicker noise; by function, the gm slices of cells 1 and 2 give 56.6 and 57.3 uVrms, their conveyors 49.9 and 53.3 and their pair-gate followers 38.5 and 39.2 (benches/noise_groups.py, which matches the extracted devices to the schematic's).
 
 ## 2 Using it
 
