@@ -60,21 +60,21 @@ nodesets: netlists layout
 
 # Start values of the two benches that place the cells at their own top level
 # (spice/gm_tracking_nodesets.inc, spice/cell_noise_nodesets.inc), from the
-# operating points that their runs write. gm_tracking gets the solution of
-# each of its 27 points, which its parameters slices, code and point_temp
-# pick, since the nets of its selected slices move by up to 0.28 V between
-# them. cell_noise is solved at each corner's supply and 0, 27 and 85 C, and
+# operating points that their runs write (gm_tracking only with
+# write_points=1). gm_tracking gets the solution of each of its 27 points,
+# which its parameters slices, code and point_temp pick, since the nets of
+# its selected slices move by up to 0.28 V between them. cell_noise is solved at each corner's supply and 0, 27 and 85 C, and
 # its value files are also passed as spread files, which compare equal to
 # themselves. Rerun whenever make nodesets is rerun.
 GM_SOLVED    := build/bench_nodesets/gm_tracking/spec/gm_tracking
 NOISE_SOLVED := build/bench_nodesets/cell_noise/spec/cell_noise
 GM_POINTS    := $(foreach slices,7 5 1,$(foreach code,0 8 15,$(foreach temp,0 27 85, \
                     --point 'slices == $(slices) && code == $(code) && point_temp == $(temp)' \
-                    $(foreach corner,tt ss_cold ff_hot,$(GM_SOLVED)/$(corner)/op_$(slices)_$(code)_$(temp).raw))))
+                    $(foreach corner,tt ss_cold ff_hot,$(GM_SOLVED)/$(corner)_write_points_1.0/op_$(slices)_$(code)_$(temp).raw))))
 
 .PHONY: bench-nodesets
 bench-nodesets: netlists layout
-	signoff sim signoff/jorpass.toml gm_tracking --corner tt,ss_cold,ff_hot --samples 0 \
+	signoff sim signoff/jorpass.toml gm_tracking --corner tt,ss_cold,ff_hot --at write_points=1 --samples 0 \
 	    -j $(SIM_JOBS) --out build/bench_nodesets/gm_tracking
 	python3 benches/nodesets.py $(GM_POINTS) \
 	    --bench gm_tracking --prefix '' --cells xcell,xload2,xload3,xload4 --blocks xbias \

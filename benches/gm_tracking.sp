@@ -14,13 +14,16 @@
 * make bench-nodesets), picked by the parameters slices, code and point_temp.
 * They are set by alterparam and reset before each analysis, and the slice
 * pins are altered after the reset, which reads the netlist again; code sets
-* the trim pins through supplies.inc. Each point writes its operating point
-* to op_SLICES_CODE_TEMP.raw in the run folder, from which the start values
-* are written.
+* the trim pins through supplies.inc. With write_points = 1 (make
+* bench-nodesets) each point writes its operating point to
+* op_SLICES_CODE_TEMP.raw in the run folder, from which the start values are
+* written; the 27 files take about 14 MB a corner, so other runs write none.
 
 .include supplies.inc
-.param slices     = 7
-.param point_temp = 27
+.param slices       = 7
+.param point_temp   = 27
+.param write_points = 0
+.csparam write_points = {write_points}
 .include ../spice/gm_tracking_nodesets.inc
 vvss    vss   0    0
 xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
@@ -105,8 +108,10 @@ while slice lt 3
       ac lin 1 1k 1k
       let gm_now = abs(i(vxa))
       let r_now  = real(v(rtop))
-      setplot op1
-      write op_{$&count_now}_{$&code_now}_{$&t_now}.raw
+      if write_points = 1
+        setplot op1
+        write op_{$&count_now}_{$&code_now}_{$&t_now}.raw
+      end
       setplot const
       let entry = 3 * case + step
       let gm_values[entry] = ac1.gm_now

@@ -13,11 +13,7 @@
 * line_replicas.inc. On the schematic at tt the replica currents differ from
 * those of the devices by at most 0.7% from 7 us after the ramp on.
 
-* The run starts from uic and has no operating point, so it takes KLU, which
-* ran 30 us of the startup deck at tt 3.5 times faster than SPARSE with the
-* same currents to 6 digits (design notes 7.27). The decks with an operating
-* point stay on SPARSE, where Newton is reliable (7.22).
-.option klu
+.include uic_solver.inc
 
 .param ramp = 10u
 .param code = 8

@@ -16,11 +16,7 @@
 * stays at 20 ns: the extracted cell's sink lines creep into their band, and
 * at tt they read 13.6, 14.8 and 18.7 us with limits of 20, 50 and 100 ns.
 
-* The run starts from uic and has no operating point, so it takes KLU, which
-* ran 30 us of the startup deck at tt 3.5 times faster than SPARSE with the
-* same currents to 6 digits (design notes 7.27). The decks with an operating
-* point stay on SPARSE, where Newton is reliable (7.22).
-.option klu
+.include uic_solver.inc
 
 .param ramp = 10u
 .param edge = 100n

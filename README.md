@@ -110,6 +110,7 @@ The locked corners and rows are copied from the specification's lock with `rsync
 | `benches/tone_window.inc` | tone gain and mean offsets over a time window, used by the restart bench (with tests) |
 | `benches/loop_margin.inc` | phase margin of loops from their return ratios, used by the conveyor loop benches (with tests) |
 | `benches/spread.inc` | worst spread of gm R over temperature, used by the gm tracking bench (with tests) |
+| `benches/uic_solver.inc` | KLU solver for the decks that start from uic with no operating point (startup, en_toggle, power_up) |
 | `benches/sample_stats.py` | mean, sigma and worst sample of a figure over mismatch samples (with tests) |
 | `benches/crossings.toml` | the corners at the crossings of the ranges, for `make crossings` |
 | `benches/model_bench.py`, `model_params.py`, `model_blocks.sp`, `model_filter.sp` | the model bench: trim pick and whole-filter response, block runs of the cells and the buffer in place, the parameters fitted from them, and the model against the transistors (with tests) |
