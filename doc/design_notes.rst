@@ -748,8 +748,8 @@ trim and settle timer in the bias, drawn cdta).
    row stands in signoff/pending. Open.
 
 7.27 Run time on the extracted cell, second cut
-   The CI run on f200652 took 9758 s, and the landing run of the same
-   commit passed 7200 s (7.25). Per run the time went to three things. An
+   The CI run on f200652 took 9758 s, and the landing run of the tree
+   after it (e55a9ca) passed its 7200 s (7.25). Per run the time went to three things. An
    fc point's AC sweep of 1300 frequencies cost about 29 s at tt against
    8 to 28 s for its operating point, so a trim run of 17 points took 14
    minutes. The start values cost time in every Newton iteration in
@@ -774,7 +774,8 @@ trim and settle timer in the bias, drawn cdta).
    The gm_tracking and cell_noise benches place the cells at their own top
    level and had no start values, so each point took true gmin stepping.
    benches/nodesets.py now also writes start values for such a bench (make
-   bench-nodesets), from the operating points that the bench writes.
+   bench-nodesets), from the operating points that the bench writes
+   (gm_tracking only with write_points = 1).
    cell_noise gets one value a supply, as the filter does (183 nets, none
    for the 17 that move with temperature). For gm_tracking that rule drops
    159 nets, among them the selected slices' diode nets and the iota lines,
@@ -799,7 +800,7 @@ trim and settle timer in the bias, drawn cdta).
    trim          13.6 min        3.8 min        fc_highest_khz 128.82, 128.89
    thd           9.5 min         5.2 min        thd_100mvpp_dbc -46.45, -46.43
    startup       23.6 min        5.4 min        settle_us 13.78, 13.70
-   en_toggle     11.6 min        2.9 min        gain_shift_db 0.108, 0.109
+   en_toggle     11.6 min        2.9 min        gain_shift_db 0.108, 0.108
    ============= =============== ============== ===============================
 
    The 16 trim codes moved up by 0.045 to 0.056%, from the dropped

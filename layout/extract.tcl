@@ -10,7 +10,7 @@
 # instead of 70 s, since each unit is otherwise its own instance of the kit's
 # binned subcircuit. Parallel units are exact. Capacitances under 0.1 fF
 # (2770 of 5158, 1.1% of the 11.79 pF) are dropped, which takes an
-# operating point with its AC sweep at tt from 16 to 9 s on average and
+# operating point with its AC sweep at tt from 25 to 14 s on average and
 # moves the gain at 100 kHz by under 0.01 dB at every trim code (design
 # notes 7.27). Dropping those under 0.5 fF once made Newton fail at ss_cold,
 # before the operating points had start values (design notes 7.17).
