@@ -53,7 +53,11 @@ Pin            Type            Description
 =============  ==============  ==============================================
 vdd, vss       supply          1.7 to 1.9 V, ground
 in             analog input    bottom plate of C0, any DC level within the
-                               supplies
+                               supplies; drive it from a low impedance, as
+                               the shunt admittance loads it across the
+                               passband and a larger source lowers the
+                               passband gain and the corner seen from the
+                               source
 out            analog output   buffered z1 at vcm, into 1 pF and 100 kohm
 vcm            analog input    mid-supply reference (vdd/2), supplied from
                                outside the block
@@ -72,9 +76,15 @@ Condition             Value
 Supply                1.7 to 1.9 V
 Temperature           0 to 85 C
 Load on out           1 pF and 100 kohm to vss
+Source at in          1 kohm, as in every whole-filter bench but
+                      startup, which drives in from a voltage source
 vcm                   vdd/2
 Trim code             picked at 27 C, held static
 ====================  ====================================================
+
+The gains and corners of section 4 are taken from ``in`` to ``out``, so
+they leave out the division at the source; the output noise includes the
+1 kohm.
 
 The corners of the tables are the three below. Resistors and MIM
 capacitors move together in the PDK, so the slow corner has both high and
@@ -235,7 +245,8 @@ whole filter on the cdta schematic in the same CI run.
      - ff_hot
      - schematic
      - CI
-   * - power-up with en tied high, lines and z nodes settled
+   * - power-up with en tied high, 10 us supply ramp, lines and z nodes
+       settled
      - at most 20 us
      - 6.2 us
      - 15.7 us
@@ -375,7 +386,7 @@ whole filter on the cdta schematic in the same CI run.
      - ss_cold
      - model against extracted
      - the same run
-   * - power-up with en tied high
+   * - power-up with en tied high, 10 us supply ramp
      - at most 20 us
      - 9.8 us
      - 17.5 us
@@ -403,6 +414,12 @@ whole filter on the cdta schematic in the same CI run.
      - ss_cold
      - model
      - CI
+
+The power-up rows ramp the supply from 0 in 10 us with ``en`` tied to it.
+The start-up latch fires on a fast supply edge or on ``en`` rising, so with a
+slower supply ramp and ``en`` tied high the reference starts late (a 1 ms
+ramp at ss_cold was seen to miss the 20 us row), and ``en`` should be raised
+after the supply has settled, the case that the bias start-up row times.
 
 The dynamic range below is the output swing at which the THD of the
 300 kHz tone reaches -40 dBc, against the output noise from 100 kHz to
@@ -500,9 +517,14 @@ ff_hot      0     99.56       48.62        -0.022     -0.064     -0.089
 ==========  ====  ==========  ===========  =========  =========  =========
 
 Its response to a 0.5 V step at ``in`` and to three periods of a 10 kHz
-burst of 1 Vpp (``make model-step``) is given below. Overshoot is counted
-past vcm in percent of the step, settling to 1% of the step (or of the
-burst's peak at the output), and the rejection in the burst's last period.
+burst of 1 Vpp (``make model-step``) is given below. The model is linear,
+so its step figures hold for small steps only: on transistors a 0.5 V step
+at ``in`` drives cell 1's transconductor out of its linear range, and a
+transient run of the whole filter on the extracted cdta, outside the
+benches, was seen to overshoot and settle markedly more than the table
+gives. Overshoot is counted past vcm in percent of the step, settling to 1%
+of the step (or of the burst's peak at the output), and the rejection in
+the burst's last period.
 
 ==========  ==========  ========  =========  ========  ==========
 Corner      Overshoot   Settling  Peak at    Burst     Settling
@@ -513,9 +535,9 @@ ss_cold     35.45       17.52     478.5      82.52     9.29
 ff_hot      35.13       18.42     483.4      80.54     9.87
 ==========  ==========  ========  =========  ========  ==========
 
-The step's overshoot is that of a fourth-order Butterworth high-pass (the
-ideal divider gives 33.5%). Both tables come from the parameter files that
-the model bench wrote in the CI run on commit 3b2ef73, with ``make
+A small step's overshoot is that of a fourth-order Butterworth high-pass
+(the ideal divider gives 33.5%). Both tables come from the parameter files
+that the model bench wrote in the CI run on commit 3b2ef73, with ``make
 model-sweeps`` and ``make model-step`` run on them (the same figures as on
 those of ``signoff sim`` on commit 4386304).
 

@@ -327,6 +327,12 @@ means what it says.
        ``tests/test_op_check.py`` and ``tests/test_trim_search.py`` run
        their failed cases with the DC methods alone and require the include
        to stop the run.
+   * - C1
+     - The datasheet's step table, power-up rows and ``in`` omitted their
+       conditions: linear model, 10 us supply ramp, 1 kohm source.
+     - minor
+     - Conditions named in datasheet and README.
+     - None; no bench runs a large step, slow ramp or larger source.
 
 2 Runs outside CI
 =================
