@@ -415,11 +415,11 @@ whole filter on the cdta schematic in the same CI run.
      - model
      - CI
 
-The power-up rows ramp the supply from 0 in 10 us with ``en`` tied to it.
-The start-up latch fires on a fast supply edge or on ``en`` rising, so with a
-slower supply ramp and ``en`` tied high the reference starts late (a 1 ms
-ramp at ss_cold was seen to miss the 20 us row), and ``en`` should be raised
-after the supply has settled, the case that the bias start-up row times.
+The start-up latch fires on a fast supply edge or on ``en`` rising, so with
+a supply ramp slower than the power-up rows' 10 us and ``en`` tied high the
+reference starts late (a 1 ms ramp at ss_cold, run outside the benches,
+missed the 20 us row), and ``en`` should be raised after the supply has
+settled, the case that the bias start-up row times.
 
 The dynamic range below is the output swing at which the THD of the
 300 kHz tone reaches -40 dBc, against the output noise from 100 kHz to

@@ -57,9 +57,9 @@ The table below gives the second cut on transistors, which is the design in the 
 | lone-cell conveyor phase margin, own outputs on its inputs (signoff/cdta.toml) | at least 45 deg | 47.5 deg | 47.5 deg | ss_cold | cell_loop | extracted | signoff run |
 | z4 offset, mismatch, 10 samples, mid-scale code | mean size plus 3 sigma at most 50 mV (100 samples) | sigma 18.7 mV, worst -26.9 mV | | | offsets | schematic | signoff sim offsets --samples 10, 2-slice cell 4 with the hold on en (commit 4649b2c) |
 
-Every bench of the table that runs the whole filter, but startup, drives `in` through 1 kohm, and the gains and corners are taken from `in` to `out`. The shunt admittance loads `in` across the passband, so a larger source lowers the passband gain and the corner seen from the source, and `in` should be driven from a low impedance (datasheet sections 2 and 3).
+Every bench of the table that runs the whole filter, but startup, drives `in` through 1 kohm, and the gains and corners are taken from `in` to `out`, so they leave out the division at the source; `in` needs a low-impedance source (datasheet sections 2 and 3).
 
-The power-up row ramps the supply in 10 us. The start-up latch fires on a fast supply edge or on en rising, so with a slower supply ramp and en tied high the reference starts late (a 1 ms ramp at ss_cold was seen to miss the 20 us row), and en should be raised after the supply has settled. For any run of a slow ramp, the `[spice]` option `rshunt=1e10` of `signoff/jorpass.toml` (10 Gohm from every node to ground) itself holds the reference in its zero-current state while its currents are below a nanoampere, so a power-up deck should run without the shunts.
+With a supply ramp slower than the power-up row's 10 us and en tied high the reference starts late, so en should be raised after the supply has settled (datasheet section 4). For any run of a slow ramp, the `[spice]` option `rshunt=1e10` of `signoff/jorpass.toml` (10 Gohm from every node to ground) itself holds the reference in its zero-current state while its currents are below a nanoampere, so a power-up deck should run without the shunts.
 
 The planted start-up fault (`tests/faults/startup_no_rearm.patch`) fails bias_startup at every corner in the CI run on 157be12 (26.0 to 39.9 us). The planted bias ratio fault (`tests/faults/bias_iota3_ratio.patch`, cell 3's tail reference mirror 1.5 times too wide) fails model_shape through the model bench (5.8 to 8.9 dB) and ac_shape through the ac bench (6.0 to 9.3 dB), while the model still follows the transistors within 0.43 dB. The planted layout fault (`tests/faults/cdta_missing_body_tie.patch`) fails LVS of the drawn cdta. Every operating point that yields a figure is checked by `benches/point_check.inc` (z1 to z4 and out within 60 mV of vcm, the reference current, settle and hold low). In the CI run no point took ngspice's transient operating point, and Newton converged from the start values at every point but the two of the fc run at ff_hot and 0 C, where true gmin stepping stood in (`signoff/pending`, dc_operating_point). The runs of section 2 are recorded in `doc/design_review.rst`: `make offsets`, `make crossings` and `make trim-mismatch` have not been rerun since the finger counts and the 2-slice cell 4.
 
@@ -87,7 +87,7 @@ Runs too long for CI are make targets. Each goes on through a missed row and fai
 | `make nodesets` | the offsets bench's operating points on the extracted cdta at each corner's supply and 0, 27 and 85 C, and from them `spice/jorpass_nodesets.inc`, the start values of every operating point (`benches/nodesets.py`); rerun after any change of the cells, the layout or the filter |
 | `make bench-nodesets` | the gm_tracking bench's 27 operating points and the cell_noise bench's at each corner, and from them `spice/gm_tracking_nodesets.inc` and `spice/cell_noise_nodesets.inc`, the start values of those benches, which place the cells at their own top level; rerun with `make nodesets` |
 | `make model-sweeps` | the real-number model's magnitude from 20 kHz to 1 MHz on each corner's parameter file in `build/model/` (written by the model bench), with the -3 dB corner, the 25 kHz attenuation and the gain at 250 kHz, 500 kHz and 1 MHz |
-| `make model-step` | the model's response to a 0.5 V input step (overshoot, settling to 1%) and to a 10 kHz burst of 1 Vpp; the model is linear, so the step figures hold for small steps only, and on transistors a 0.5 V step drives cell 1 out of its linear range (datasheet section 5.5) |
+| `make model-step` | the model's response to a 0.5 V input step (overshoot, settling to 1%) and to a 10 kHz burst of 1 Vpp; the model is linear, so the step figures hold for small steps only (datasheet section 5.5) |
 | `make thd-levels`, `make model-dynamic-range` | the thd bench at rising output swings, and the dynamic range from the swing at -40 dBc THD against the noise bench's .noise (`THD_CORNER`, `THD_LEVELS`) |
 | `make plots` | the datasheet's curves in `doc/` from a CI run's folder, the model bench's files and the thd-levels runs |
 
