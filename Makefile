@@ -58,16 +58,19 @@ nodesets: netlists layout
 	    > build/nodesets/jorpass_nodesets.inc
 	mv build/nodesets/jorpass_nodesets.inc spice/jorpass_nodesets.inc
 
-# Start values of the two benches that place the cells at their own top level
-# (spice/gm_tracking_nodesets.inc, spice/cell_noise_nodesets.inc), from the
-# operating points that their runs write (gm_tracking only with
-# write_points=1). gm_tracking gets the solution of each of its 27 points,
-# which its parameters slices, code and point_temp pick, since the nets of
-# its selected slices move by up to 0.28 V between them. cell_noise is solved at each corner's supply and 0, 27 and 85 C, and
+# Start values of the three benches that place the cells at their own top
+# level (spice/gm_tracking_nodesets.inc, spice/cell_noise_nodesets.inc,
+# spice/cell_loop_nodesets.inc), from the operating points that their runs
+# write (gm_tracking only with write_points=1). gm_tracking gets the solution
+# of each of its 27 points, which its parameters slices, code and point_temp
+# pick, since the nets of its selected slices move by up to 0.28 V between
+# them. cell_noise is solved at each corner's supply and 0, 27 and 85 C, and
 # its value files are also passed as spread files, which compare equal to
-# themselves. Rerun whenever make nodesets is rerun.
+# themselves. cell_loop, which signoff/cdta.toml runs at its three corners
+# alone, is solved there. Rerun whenever make nodesets is rerun.
 GM_SOLVED    := build/bench_nodesets/gm_tracking/spec/gm_tracking
 NOISE_SOLVED := build/bench_nodesets/cell_noise/spec/cell_noise
+LOOP_SOLVED  := build/bench_nodesets/cell_loop/spec/cell_loop
 GM_POINTS    := $(foreach slices,7 5 1,$(foreach code,0 8 15,$(foreach temp,0 27 85, \
                     --point 'slices == $(slices) && code == $(code) && point_temp == $(temp)' \
                     $(foreach corner,tt ss_cold ff_hot,$(GM_SOLVED)/$(corner)_write_points_1.0/op_$(slices)_$(code)_$(temp).raw))))
@@ -86,7 +89,15 @@ bench-nodesets: netlists layout
 	    --spread $(NOISE_SOLVED)/*/operating_point.raw \
 	    --bench cell_noise --prefix '' --cells xcell,xnext --blocks xbias,xbload \
 	    > build/bench_nodesets/cell_noise_nodesets.inc
-	mv build/bench_nodesets/gm_tracking_nodesets.inc build/bench_nodesets/cell_noise_nodesets.inc spice/
+	signoff sim signoff/cdta.toml cell_loop --corner tt,ss_cold,ff_hot --samples 0 \
+	    -j $(SIM_JOBS) --out build/bench_nodesets/cell_loop
+	python3 benches/nodesets.py $(LOOP_SOLVED)/tt/operating_point.raw \
+	    $(LOOP_SOLVED)/ss_cold/operating_point.raw $(LOOP_SOLVED)/ff_hot/operating_point.raw \
+	    --spread $(LOOP_SOLVED)/*/operating_point.raw \
+	    --bench cell_loop --prefix '' --cells xdut,xl1,xl2,xl3,xl4 --blocks xbias \
+	    > build/bench_nodesets/cell_loop_nodesets.inc
+	mv build/bench_nodesets/gm_tracking_nodesets.inc build/bench_nodesets/cell_noise_nodesets.inc \
+	    build/bench_nodesets/cell_loop_nodesets.inc spice/
 
 # Main benches at the typical corner, without mismatch samples, on the
 # extracted cdta as CI runs them, side by side. Every bench runs, and the

@@ -13,8 +13,13 @@
 * G = +-i_z/i_t = T/(1 + T) and the loop gain is T = G/(1 - G). For the p
 * conveyor G also holds the pole of the inverting mirror, which makes the
 * figure pessimistic there.
+* The operating points start from spice/cell_loop_nodesets.inc (make
+* bench-nodesets), where each took true gmin stepping before (design notes
+* 7.28), and the first one is written to operating_point.raw in the run
+* folder, from which those start values are written.
 
 .include supplies.inc
+.include ../spice/cell_loop_nodesets.inc
 vvss    vss   0    0
 vout    out   0    0
 xbias   vdd vss en trim0 trim1 trim2 trim3 iota1 iota2 iota3 iota4
@@ -47,20 +52,10 @@ vicdp4  icdp4 0    0
 vibuf   ibuf  0    0
 
 .control
-* Operating point: reference alive, both inputs near vcm
-op
-let iref_typ = 1.03e-6
-let iref     = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
-let dn_mv    = 1000 * (v(n) - v(vcm))
-let dp_mv    = 1000 * (v(p) - v(vcm))
-let iref_ua  = 1e6 * iref
-echo "operating point: n $&dn_mv p $&dp_mv mV from vcm, reference $&iref_ua uA"
-if abs(dn_mv) gt 100 or abs(dp_mv) gt 100 or iref lt iref_typ / 2
-  echo "operating point check failed: no figure is printed"
-  quit 1
-end
-destroy all
-
+* Each sweep solves its own operating point; keepopinfo keeps the first one
+* (op1), which is checked and written before any figure: the reference
+* alive and both inputs near vcm
+option keepopinfo
 let side = 0
 while side lt 2
   if side = 0
@@ -71,6 +66,22 @@ while side lt 2
     alter @itest_p[acmag] = 1
   end
   ac dec 50 1meg 1g
+  if const.side = 0
+    setplot op1
+    let iref_typ = 1.03e-6
+    let iref     = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+    let dn_mv    = 1000 * (v(n) - v(vcm))
+    let dp_mv    = 1000 * (v(p) - v(vcm))
+    let iref_ua  = 1e6 * iref
+    echo "operating point: n $&dn_mv p $&dp_mv mV from vcm, reference $&iref_ua uA"
+    if abs(dn_mv) gt 100 or abs(dp_mv) gt 100 or iref lt iref_typ / 2
+      echo "operating point check failed: no figure is printed"
+      quit 1
+    end
+    set filetype = ascii
+    write operating_point.raw
+    setplot ac1
+  end
 
   * The n conveyor inverts, the p conveyor does not
   if const.side = 0

@@ -11,10 +11,14 @@ vsource src 0 dc {vdd/2} ac 1
 * ---------------------------------------------------------------------------
 * Picked code and mid-scale code at the run temperature
 * ---------------------------------------------------------------------------
+* At 27 C (the mismatch samples) the search has already measured both codes
+* at the run temperature, so its cache stands and no code is run twice.
 .control
 setplot const
 let trial_count = 2
-let fc_code     = vector(16) * 0 - 1
+if run_temp ne 27
+  let fc_code   = vector(16) * 0 - 1
+end
 let job_codes   = vector(2)
 let job_codes[0] = pick
 let job_codes[1] = 8

@@ -11,8 +11,16 @@ set dut = "xdut."
 .endc
 
 * The filter at the run's own temperature first: a dead or railed filter
-* prints nothing, and the run is seen to start at its corner's temperature
-.include op_check.inc
+* prints nothing, and the run is seen to start at its corner's temperature.
+* A run at 27 C (tt and its mismatch samples) has its first check at code 0
+* below, at the same temperature, so it takes no separate operating point.
+.control
+if $temp ne 27
+  op
+.include point_check.inc
+  destroy all
+end
+.endc
 
 * ---------------------------------------------------------------------------
 * All codes at 27 C

@@ -834,3 +834,58 @@ trim and settle timer in the bias, drawn cdta).
    between the two CI runs, for example the noise at ff_hot from 157.92 to
    157.68 uVrms, the highest trim corner at ss_cold from 99.49 to 99.54 kHz
    and the worst conveyor margin from 51.09 to 51.34 deg.
+
+7.28 Run time on two cores
+   The landing run of the tree of 7.27 with only its documents changed
+   (9f71fe9), on a machine of two cores, passed its 7200 s while the
+   planted faults were still running: the filter's spec check had taken
+   5194 s and signoff/cdta.toml's 829 s. .ci/run on a clean clone of
+   cf7e1bd (the same benches, eight cores, a loaded machine) passed in 8594
+   s, and its spec check's runs took 45833 s in all: trim 15683, thd 12006,
+   fc 5139, function 3861, startup 2060 and the other nine benches 7084.
+   The three runs of signoff/cdta.toml's cell_loop took 489 to 915 s, each
+   of their three operating points by true gmin stepping.
+
+   Most of a run of the filter is its operating points. A lone one at tt,
+   code 8, from spice/jorpass_nodesets.inc took 29 Newton iterations and
+   23.9 s, 22.4 s of them loading the matrix: in every iteration of its
+   first phase ngspice clears the row of each node with a start value
+   across all 9442 equations. Tried on that point with start values at the
+   solution: 290 values (the nodes of the file) took 29 iterations, 870
+   (with every slice net and the 19 named cell nets without one) 10, 1111
+   (with the bias's unnamed nets too) 9 and all 1549 named nets 7. Values
+   times iterations, which the load time follows, stayed between 8400 and
+   10900, and such values hold only at the point they came from; with 49
+   (top level, bias and buffer) or 24 (top level) Newton failed. With KLU
+   and the file's start values every DC method failed and the transient
+   operating point stood in (trim and thd at tt). So the operating points
+   stay as in 7.25, and the analyses were cut instead:
+
+   - cell_loop starts from spice/cell_loop_nodesets.inc (394 values, make
+     bench-nodesets), and its two sweeps' own operating points serve, the
+     first kept by keepopinfo and checked, so a run solves two where it
+     solved three. The three runs took 197 to 206 s side by side with five
+     other decks, against 277 to 293 s with the start values and three
+     points, and the margins read 47.536, 47.485 and 63.105 deg at tt,
+     ss_cold and ff_hot, as before to five digits.
+   - thd runs 14 tone periods at a step of at most 50 ns in place of 20 at
+     33 ns (933 such steps a tone against 2020). At tt the 100 and 200 mVpp
+     tones read -46.456 and -37.775 dBc, against -46.426 and -37.743 in the
+     CI run on cf7e1bd, -46.420 and -37.736 with 14 periods at 33 ns and
+     -46.462 and -37.782 with 20 periods at 50 ns; at ss_cold -44.139 and
+     -31.323 against -44.119 and -31.170. A mismatch sample runs the 100
+     mVpp tone alone, the only one that a row with samples judges: the
+     first two samples read -43.339 and -43.623 against -43.314 and
+     -43.584.
+   - function steps at most 40 ns in place of 20: at tt the carrier gain
+     read 0.2582 dB and the rejection 80.934 dB, against 0.2584 and 80.936.
+   - fc at 27 C, the mismatch samples, keeps the search's codes, which are
+     already at the run temperature, where it measured them again: a run at
+     tt and 27 C measures two codes in place of four and reads the search's
+     fc (100.1247 kHz).
+   - trim at 27 C (tt and its samples) drops the operating point checked
+     before its codes, whose first code is checked at the same temperature.
+
+   The step limit of the startup deck stays at 20 ns (its header: 50 ns
+   moved settle_us by 1.2 us at tt), and en_toggle keeps 20 ns, where its
+   500 kHz carrier gain is the figure.
