@@ -848,7 +848,7 @@ trim and settle timer in the bias, drawn cdta).
 
    Most of a run of the filter is its operating points. A lone one at tt,
    code 8, from spice/jorpass_nodesets.inc took 29 Newton iterations and
-   23.9 s, 22.4 s of them loading the matrix: in every iteration of its
+   23.9 s beside one other deck, 22.4 s of them loading the matrix: in every iteration of its
    first phase ngspice clears the row of each node with a start value
    across all 9442 equations. Tried on that point with start values at the
    solution: 290 values (the nodes of the file) took 29 iterations, 870
@@ -864,10 +864,10 @@ trim and settle timer in the bias, drawn cdta).
    - cell_loop starts from spice/cell_loop_nodesets.inc (394 values, make
      bench-nodesets), and its two sweeps' own operating points serve, the
      first kept by keepopinfo and checked, so a run solves two where it
-     solved three. The three runs took 197 to 206 s side by side with five
-     other decks, against 277 to 293 s with the start values and three
-     points, and the margins read 47.536, 47.485 and 63.105 deg at tt,
-     ss_cold and ff_hot, as before to five digits.
+     solved three. The three runs took 197 to 206 s, against 277 to 293 s
+     with the start values and three points (each set beside five to eight
+     other decks), and the margins read 47.536, 47.485 and 63.105 deg at
+     tt, ss_cold and ff_hot, as before to five digits.
    - thd runs 14 tone periods at a step of at most 50 ns in place of 20 at
      33 ns (933 such steps a tone against 2020). At tt the 100 and 200 mVpp
      tones read -46.456 and -37.775 dBc, against -46.426 and -37.743 in the
@@ -889,3 +889,19 @@ trim and settle timer in the bias, drawn cdta).
    The step limit of the startup deck stays at 20 ns (its header: 50 ns
    moved settle_us by 1.2 us at tt), and en_toggle keeps 20 ns, where its
    500 kHz carrier gain is the figure.
+
+   .ci/run on a clean clone of 6d88db7 (eight cores, empty HOME) then
+   passed in 4519 s: signoff/cdta.toml's spec check in 265 s against 915
+   s on cf7e1bd, the filter's spec check in 3075 s against 6100 s and its
+   planted faults in 1064 s against 1420 s, each caught. The spec check's
+   runs took 23913 s in all: trim 8393, thd 4302, fc 2271, startup 1755,
+   function 1544, model 1135 and the other nine benches 4513. The machine
+   was less loaded than for cf7e1bd: of the benches left as they were,
+   startup took 1755 s against 2060, en_toggle 877 against 964 and ac 534
+   against 1190, so the figures above compare runs of one day only where
+   they name one. Every figure but those of thd and function read as on
+   cf7e1bd to six digits, or within 1e-4 of its value for the uic decks
+   (restart_gain at tt 0.10857 against 0.10850 dB); thd moved by 0.02 to
+   0.04 dB (0.15 dB for the 200 mVpp tone at ss_cold, -31.32 against
+   -31.17) and function by at most 0.02 dB. The run has not been repeated
+   on two cores.
