@@ -891,7 +891,7 @@ trim and settle timer in the bias, drawn cdta).
    500 kHz carrier gain is the figure.
 
    .ci/run on a clean clone of 6d88db7 (eight cores, empty HOME) then
-   passed in 4519 s: signoff/cdta.toml's spec check in 265 s against 915
+   passed in 4519 s: signoff/cdta.toml's spec check in 265 s against 937
    s on cf7e1bd, the filter's spec check in 3075 s against 6100 s and its
    planted faults in 1064 s against 1420 s, each caught. The spec check's
    runs took 23913 s in all: trim 8393, thd 4302, fc 2271, startup 1755,

@@ -21,7 +21,7 @@ The filter is a frequency-dependent voltage divider built by non-cascade synthes
 
 ## 1 Results
 
-The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit 157be12 (2851 s on 8 cores) on the extracted cdta (parallel units merged, capacitors under 0.1 fF dropped) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from generated start values (`spice/*_nodesets.inc`, design notes 7.25 and 7.27). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run, which ended SIGNOFF PASS for the cdta and SIGNOFF OPEN for the filter, every failed row being in `signoff/pending`. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
+The table below gives the second cut on transistors, which is the design in the tree: a cdta of seven unit slices with filtered bias lines and the finger counts of its layout, cells of 7, 7, 5 and 2 slices, a bias with a 45/60 ratio trim and a settle timer, and a z node hold on en and settle. The figures marked "signoff run" come from `signoff run signoff/jorpass.toml` as CI ran it on commit 157be12 (2851 s on 8 cores) on the extracted cdta (parallel units merged, capacitors under 0.1 fF dropped) in all four positions, with the bias and the buffer as schematics, and the model rows from the model bench in the same run. Every operating point there starts from generated start values (`spice/*_nodesets.inc`, design notes 7.25 and 7.27). The drawn cdta is judged on its own by `signoff/cdta.toml` in the same CI run, which ended SIGNOFF PASS for the cdta and SIGNOFF OPEN for the filter, every failed row being in `signoff/pending`. The thd and function benches have since been cut in run time (design notes 7.28): in the CI run on 6d88db7 (4519 s on 8 cores) their figures moved by at most 0.04 dB (0.15 dB for the 200 mVpp tone at ss_cold), and the other figures of the table read the same to its digits. The tt column is the typical corner (1.8 V, 27 C; for the fc rows the worse of 0 and 85 C), and the worst corner is taken over tt, ss_cold (1.7 V, 0 C, slow, resistors and MIM high) and ff_hot (1.9 V, 85 C, fast, resistors and MIM low). Rows not met stand in `signoff/pending` with their reason, and the design notes say why. `doc/datasheet.rst` gives the figures of the CI run on the cdta schematic (commit 3b2ef73) with the curves, the trim codes and the error budget (`doc/error_budget.rst`); it has not been redrawn from the extracted run.
 
 | figure | limit | tt | worst corner | corner of the worst | bench | source | run |
 |---|---|---|---|---|---|---|---|
