@@ -67,7 +67,8 @@ nodesets: netlists layout
 # them. cell_noise is solved at each corner's supply and 0, 27 and 85 C, and
 # its value files are also passed as spread files, which compare equal to
 # themselves. cell_loop, which signoff/cdta.toml runs at its three corners
-# alone, is solved there. Rerun whenever make nodesets is rerun.
+# alone, is solved there and needs no spread files. Rerun whenever make
+# nodesets is rerun.
 GM_SOLVED    := build/bench_nodesets/gm_tracking/spec/gm_tracking
 NOISE_SOLVED := build/bench_nodesets/cell_noise/spec/cell_noise
 LOOP_SOLVED  := build/bench_nodesets/cell_loop/spec/cell_loop
@@ -93,7 +94,6 @@ bench-nodesets: netlists layout
 	    -j $(SIM_JOBS) --out build/bench_nodesets/cell_loop
 	python3 benches/nodesets.py $(LOOP_SOLVED)/tt/operating_point.raw \
 	    $(LOOP_SOLVED)/ss_cold/operating_point.raw $(LOOP_SOLVED)/ff_hot/operating_point.raw \
-	    --spread $(LOOP_SOLVED)/*/operating_point.raw \
 	    --bench cell_loop --prefix '' --cells xdut,xl1,xl2,xl3,xl4 --blocks xbias \
 	    > build/bench_nodesets/cell_loop_nodesets.inc
 	mv build/bench_nodesets/gm_tracking_nodesets.inc build/bench_nodesets/cell_noise_nodesets.inc \

@@ -841,25 +841,26 @@ trim and settle timer in the bias, drawn cdta).
    planted faults were still running: the filter's spec check had taken
    5194 s and signoff/cdta.toml's 829 s. .ci/run on a clean clone of
    cf7e1bd (the same benches, eight cores, a loaded machine) passed in 8594
-   s, and its spec check's runs took 45833 s in all: trim 15683, thd 12006,
-   fc 5139, function 3861, startup 2060 and the other nine benches 7084.
-   The three runs of signoff/cdta.toml's cell_loop took 489 to 915 s, each
-   of their three operating points by true gmin stepping.
+   s, and its spec check's runs took 45833 s besides the model bench's
+   (1648 s): trim 15683, thd 12006, fc 5139, function 3861, startup 2060
+   and the other nine benches 7084. The three runs of signoff/cdta.toml's
+   cell_loop took 489 to 915 s, each of their three operating points by
+   true gmin stepping.
 
    Most of a run of the filter is its operating points. A lone one at tt,
    code 8, from spice/jorpass_nodesets.inc took 29 Newton iterations and
-   23.9 s beside one other deck, 22.4 s of them loading the matrix: in every iteration of its
-   first phase ngspice clears the row of each node with a start value
-   across all 9442 equations. Tried on that point with start values at the
-   solution: 290 values (the nodes of the file) took 29 iterations, 870
-   (with every slice net and the 19 named cell nets without one) 10, 1111
-   (with the bias's unnamed nets too) 9 and all 1549 named nets 7. Values
-   times iterations, which the load time follows, stayed between 8400 and
-   10900, and such values hold only at the point they came from; with 49
-   (top level, bias and buffer) or 24 (top level) Newton failed. With KLU
-   and the file's start values every DC method failed and the transient
-   operating point stood in (trim and thd at tt). So the operating points
-   stay as in 7.25, and the analyses were cut instead:
+   23.9 s beside one other deck, 22.4 s of them loading the matrix: in
+   every iteration of its first phase ngspice clears the row of each node
+   with a start value across all 9442 equations. Tried on that point with
+   start values at the solution: 290 values (the nodes of the file) took 29
+   iterations, 870 (with every slice net and the 19 named cell nets without
+   one) 10, 1111 (with the bias's unnamed nets too) 9 and all 1549 named
+   nets 7. Values times iterations, which the load time follows, stayed
+   between 8400 and 10900, and such values hold only at the point they came
+   from; with 49 (top level, bias and buffer) or 24 (top level) Newton
+   failed. With KLU and the file's start values every DC method failed and
+   the transient operating point stood in (trim and thd at tt). So the
+   operating points stay as in 7.25, and the analyses were cut instead:
 
    - cell_loop starts from spice/cell_loop_nodesets.inc (394 values, make
      bench-nodesets), and its two sweeps' own operating points serve, the
@@ -879,10 +880,10 @@ trim and settle timer in the bias, drawn cdta).
      -43.584.
    - function steps at most 40 ns in place of 20: at tt the carrier gain
      read 0.2582 dB and the rejection 80.934 dB, against 0.2584 and 80.936.
-   - fc at 27 C, the mismatch samples, keeps the search's codes, which are
-     already at the run temperature, where it measured them again: a run at
-     tt and 27 C measures two codes in place of four and reads the search's
-     fc (100.1247 kHz).
+   - fc at 27 C (the mismatch samples) keeps the corners that the search
+     measured at 27 C, where it measured both codes again: a run at tt and
+     27 C measures two codes in place of four and reads the search's fc
+     (100.1247 kHz).
    - trim at 27 C (tt and its samples) drops the operating point checked
      before its codes, whose first code is checked at the same temperature.
 
@@ -891,17 +892,18 @@ trim and settle timer in the bias, drawn cdta).
    500 kHz carrier gain is the figure.
 
    .ci/run on a clean clone of 6d88db7 (eight cores, empty HOME) then
-   passed in 4519 s: signoff/cdta.toml's spec check in 265 s against 937
-   s on cf7e1bd, the filter's spec check in 3075 s against 6100 s and its
+   passed in 4519 s: signoff/cdta.toml's spec check in 265 s against 937 s
+   on cf7e1bd, the filter's spec check in 3075 s against 6100 s and its
    planted faults in 1064 s against 1420 s, each caught. The spec check's
-   runs took 23913 s in all: trim 8393, thd 4302, fc 2271, startup 1755,
-   function 1544, model 1135 and the other nine benches 4513. The machine
-   was less loaded than for cf7e1bd: of the benches left as they were,
-   startup took 1755 s against 2060, en_toggle 877 against 964 and ac 534
-   against 1190, so the figures above compare runs of one day only where
-   they name one. Every figure but those of thd and function read as on
-   cf7e1bd to six digits, or within 1e-4 of its value for the uic decks
-   (restart_gain at tt 0.10857 against 0.10850 dB); thd moved by 0.02 to
-   0.04 dB (0.15 dB for the 200 mVpp tone at ss_cold, -31.32 against
-   -31.17) and function by at most 0.02 dB. The run has not been repeated
-   on two cores.
+   runs took 23913 s with the model bench's: trim 8393, thd 4302, fc 2271,
+   startup 1755, function 1544, model 1135 and the other nine benches 4513.
+   The machine was less loaded than for cf7e1bd: of the benches left as
+   they were, startup took 1755 s against 2060, en_toggle 877 against 964
+   and ac 534 against 1190, so the figures above compare runs of one day
+   only where they name one. Every figure but those of thd and function
+   read as on cf7e1bd to six digits, except in the three decks that start
+   from uic, which were not changed and moved in the fourth or fifth digit
+   (restart_gain at tt 0.10857 against 0.10850 dB, power_up at ff_hot
+   6.7629 against 6.7631 us); thd moved by 0.02 to 0.04 dB (0.15 dB for the
+   200 mVpp tone at ss_cold, -31.32 against -31.17) and function by at most
+   0.02 dB. The run has not been repeated on two cores.
